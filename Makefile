@@ -1,0 +1,33 @@
+# sucrect: build, tests, sign-off and the longer sweeps
+SHELL := /bin/bash
+PYTHON ?= python3
+SIGNOFF ?= signoff
+JOBS ?= 4
+export TMPDIR ?= /tmp
+
+.PHONY: all test burst signoff pending sweep-stages clean
+
+all: build/test_sequencer.sp
+
+-include mk/sequencer.mk
+
+# tests of the project's own scripts and logic
+test: all
+	$(PYTHON) -m pytest -q tests
+
+# main job: whole macro, -10 dBm burst, tt
+burst: all
+	$(SIGNOFF) sim signoff/sucrect.toml burst --corner tt
+
+signoff: all
+	$(SIGNOFF) run signoff/sucrect.toml
+
+pending:
+	@cat signoff/pending
+
+# stage-count sweep of the rectifier (about 40 minutes on 4 cores)
+sweep-stages:
+	$(PYTHON) scripts/sweep_stages.py --stages 2-10 --jobs $(JOBS)
+
+clean:
+	rm -rf build

@@ -1,0 +1,47 @@
+* harvest_m18: -18 dBm available, store held at 1.0 V, power-good high
+.include cells/rectifier.sp
+.include cells/monitor.sp
+.include cells/sucrect_core.sp
+.include benches/board.inc
+
+* antenna and board match
+XB RFP RFN board pav_dbm=-18
+
+* macro with the tester absent
+XDUT RFP RFN TDRV VSTORE VLOAD PG TRIM0 TRIM1 TRIM2 VDDT SWEN 0 sucrect_core
+VDDT VDDT 0 0
+RTDRV TDRV 0 1
+* unpowered sequencer: enable held low at the switch driver
+RSWEN SWEN 0 1
+
+* trim straps, mid code
+RT2 TRIM2 VSTORE 1
+RT1 TRIM1 0 1
+RT0 TRIM0 0 1
+
+* store held at 1.0 V; VLOAD carries only its capacitance, so the store
+* current is the load current
+VST VSTORE 0 1.0
+CLD VLOAD 0 5p
+
+* stage outputs start near their expected values
+.ic v(xdut.xrect.s1)=0.167 v(xdut.xrect.s2)=0.333 v(xdut.xrect.s3)=0.5
+.ic v(xdut.xrect.s4)=0.667 v(xdut.xrect.s5)=0.833
+* power-good state set high: 1.0 V lies inside the hysteresis
+.include benches/pg_high.ic
+
+.control
+set num_threads=1
+save i(VST) v(PG)
+* 1,000 RF cycles to settle, 500 to average; step at most a fortieth of a cycle
+tran 27.32p 1.6393u 0 27.32p
+meas tran istore avg i(VST) from=1.0929u to=1.6393u
+meas tran pg_end find v(PG) at=1.6393u
+if pg_end > 0.9
+  let iload_ua = istore*1e6
+  print iload_ua
+else
+  echo "harvest_m18: power-good fell during the run, so no figure"
+end
+.endc
+.end

@@ -1,0 +1,51 @@
+* cpr_stage: one modified-gate cross-coupled charge-pump stage
+* Node A follows RFP and node B follows RFN through the pump capacitors. The NMOS
+* pair clamps the low swing to IN and the PMOS pair passes the high swing to OUT.
+* Each PMOS gate is AC-coupled to the opposite node through Caux. A diode-connected
+* auxiliary PMOS from the gate to the switch's own node pumps Caux on every cycle,
+* so the gate sits lower than the plain cross-coupled level by up to the swing less
+* a threshold. A leaker across Caux discharges it once RF stops and the gate falls
+* back to the plain level, so the bias adds no RF-off leakage.
+.subckt cpr_stage IN OUT RFP RFN VSS
+
+* pump capacitors, bottom plate on the RF bus
+* 12 x 12 um, 216 fF: test-mode charge per 10 MHz cycle, small ripple at 915 MHz
+XCPA A RFP cap_cmim w=12u l=12u
+XCPB B RFN cap_cmim w=12u l=12u
+
+* NMOS clamp pair in an isolated p-well tied to IN
+* 2/0.5 um: long enough for the low long-channel threshold, short enough for gate charge
+* bulk on IN avoids body effect in the upper stages
+XMNA A B IN IN sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNB B A IN IN sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XISO IN OUT VSS isolbox w=8u l=6u
+
+* PMOS pass pair, n-well on OUT
+* 4/0.5 um: twice the NMOS width for hole mobility
+XMPA OUT GA A OUT sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPB OUT GB B OUT sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* gate coupling, Caux
+* 8 x 8 um, 96 fF: about 0.9 of the opposite node's swing reaches the gate
+XCXA GA B cap_cmim w=8u l=8u
+XCXB GB A cap_cmim w=8u l=8u
+
+* auxiliary diode-connected PMOS, gate level pumped by RF
+* 0.5/0.5 um: it only charges Caux; off at RF off because A and B share a DC level
+XMDA A A GA OUT sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMDB B B GB OUT sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* leakers across Caux at zero Vgs
+* 0.15/4 um: picoamps, far below the aux diode's pumping; empties Caux after RF stops
+XMLA GA B B OUT sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMLB GB A A OUT sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* wire loads, estimated
+XWA A VSS cparasitic c=2f
+XWB B VSS cparasitic c=2f
+XWGA GA VSS cparasitic c=1f
+XWGB GB VSS cparasitic c=1f
+* RF bus piece and MIM bottom plate
+XWRP RFP VSS cparasitic c=4f
+XWRN RFN VSS cparasitic c=4f
+.ends cpr_stage

@@ -1,0 +1,158 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and who
+had only the requirements and the plan. They worked concrete cases through it and
+reported faults that they could show. A second reading of the plan and the
+specification added four cases (rows 13 to 16), each checked here by the shortest
+simulation that shows it. The table gives the failing case, its severity, the fix
+and the bench or test that covers it, with its state in this version.
+
+States: *met* (the covering run passes at the corners it has run), *pending* (built,
+listed in ``signoff/pending`` with its best figure), *not built* (listed in
+``signoff/pending`` until the part exists).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 16 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - 1
+     - A series-coil L-match can only absorb omega*Rp*Cin up to its loaded Q. At
+       5 kohm with 1.2 pF a Q = 50 coil passes 57 %, so the rectifier alone would
+       need 13.8 % at -18 dBm.
+     - blocks load and PCE rows
+     - Input window given as Rp, Cin pairs with pads and switch included; the match
+       is tuned once at tt and reused at every corner.
+     - ``make sweep-stages`` (Rp, Cin, Cin limit, match loss per N);
+       ``harvest_m18``, ``harvest_m15`` with one board match
+     - met at tt
+   * - 2
+     - At ff_hot the rhigh divider, a zero-Vgs reference sized at tt and a
+       comparator copying it draw far more than the tt budget, so the rectifier
+       would need up to 1.7 uA.
+     - blocks load current at ff_hot
+     - Monitor budgeted per corner; reference 3 nA at tt; comparator bias set by
+       rhigh; rectifier sized for margin at every corner.
+     - ``harvest_m18`` at ff_hot with the monitor running; ``quiescent``
+     - see results
+   * - 3
+     - A fixed second tap for hysteresis moves with the untrimmed spread, which the
+       50 mV window cannot absorb.
+     - blocks hysteresis
+     - PG shorts a segment at the top of the ladder, above every tap, so the
+       hysteresis is a resistor ratio of the rising threshold for every code.
+     - ``trim`` at every corner over 16 mismatch samples
+     - see results
+   * - 4
+     - A compensating bias taken from the output keeps the switches partly on with
+       RF off; short lv NMOS leak 10 nA/um at ff, 70 C.
+     - blocks RF-off leakage or load current
+     - Bias pumped by RF and bled away when RF stops; RF-off leakage recorded for
+       each N. The stage's auxiliary diode refers to the switch's own node, which
+       shares its DC level with the gate once RF stops (see design notes).
+     - ``leakage`` at ff_hot; sweep record; planted fault
+       ``aux_diode_to_input``
+     - see results
+   * - 5
+     - The reference settles slowly at ss_cold, so on a 40 us ramp PG rises below
+       0.9 V and the sequencer opens the switch early; the divider lags fast ramps.
+     - blocks test power-up at ss_cold
+     - PG held low until a replica detector sees the reference settled;
+       capacitors across the divider in the resistor ratio; ramps of 1 us, 10 us,
+       40 us and 1 ms.
+     - ``startup`` (``pg_early_v`` over every ramp); ``vstore_at_pg_v`` printed by
+       ``testmode`` and ``burst``
+     - see results
+   * - 6
+     - At 0 dBm the store rises 1 V/us; a nA amplifier needs about 0.7 us to swing
+       a 1 mA shunt, and a self-biased clamp has no bias from a discharged store.
+     - blocks clamp row
+     - Bias-free fast path (MIM from VSTORE to the shunt gate); the amplifier sets
+       only the DC level.
+     - ``clamp`` and ``clamp_loop`` at every corner
+     - see results
+   * - 7
+     - A store precharged to 1.0 V lies inside the hysteresis, so PG comes up in
+       whatever state the operating point picks.
+     - risks load row and model agreement
+     - Comparator state set by .ic; the run gives no figure unless PG is still high
+       at its end.
+     - ``harvest_m18``
+     - met at tt
+   * - 8
+     - With RFN held low each stage moves half the charge and the store reaches
+       1.05 V in 75 to 95 us at ss_cold.
+     - blocks test power-up at ss_cold
+     - The test switch drives RFN with the inverse of TDRV.
+     - ``testmode``
+     - see results
+   * - 9
+     - Judging the events in the listed order, or the final state, fails a correct
+       circuit: PG falls again 7 to 11 us after the switch opens.
+     - risks sequence row
+     - Events judged by their times in the real order, 2 us after the switch
+       opens.
+     - ``testmode`` (``benches/testmode_events.py`` and its tests)
+     - see results
+   * - 10
+     - A 9,000-cycle burst covers only 9.8 us, and 18,300 cycles of a 110-device
+       macro take 11 to 37 minutes.
+     - risks burst row and CI time
+     - Burst stops 0.5 us after PG and at 20.5 us at the latest; unpowered
+       sequencer cells left out of RF decks; no step forced below a fortieth of a
+       cycle.
+     - ``burst`` at tt; run times in the README
+     - met at tt
+   * - 11
+     - 100 ohm of lv PMOS leaks 57 to 68 nA at ff, 70 C against 50 nA.
+     - minor
+     - Load-switch on-resistance relaxed to 1 kohm.
+     - ``load_switch`` bench
+     - see results
+   * - 12
+     - Charge sharing into more than 8 pF of VLOAD per 100 pF of store drops the
+       store by more than the hysteresis, and PG chatters.
+     - minor
+     - VLOAD capacitance limited in the datasheet; ``testmode`` loads VLOAD with
+       1 Mohm and 5 pF.
+     - ``testmode``; datasheet
+     - see results
+   * - 13
+     - A 0 dBm burst into a store already at 1.3 V: the MIM can lift the shunt gate
+       by less than the store's own 0.2 V rise, and the nA amplifier cannot supply
+       the rest in 0.2 us, so VSTORE passes 1.5 V.
+     - blocks clamp row in duty-cycled use
+     - A fast path that senses the store's level, not only its slope.
+     - ``clamp_charged`` (stores settled at 1.0, 1.2 and 1.4 V with RF off)
+     - see results
+   * - 14
+     - The extracted rows (load current, PCE, leakage) are judged only on the
+       schematic, so drawn buses and MIM parasitics that push Cin out of the window
+       go unseen.
+     - blocks the extracted rows
+     - A second configuration of kind analog for the drawn rectifier, with DRC, LVS
+       and extraction, and the three benches run on it.
+     - ``signoff/rectifier.toml``
+     - not built
+   * - 15
+     - The reference's 0.15 nA at ss_cold lifts a 50 fF node only 60 mV in 20 us,
+       and ten times the current breaks the ff_hot budget.
+     - blocks burst and test power-up at ss_cold
+     - An rhigh-biased start-up circuit precharges the reference output near its
+       final value and then disconnects.
+     - ``startup`` at ss_cold
+     - see results
+   * - 16
+     - Clamp phase margin checked only at 1 mA flatters the loop: at 1 uA the
+       crossover falls below the MIM zero and the margin drops to about 36 degrees.
+     - blocks stability row
+     - ``clamp_loop`` sweeps the clamp current from 0.3 uA to 1 mA, a point a decade
+       at least, and prints the smallest margin.
+     - ``clamp_loop`` at every corner
+     - see results
