@@ -9,10 +9,10 @@ export TMPDIR ?= /tmp
 
 all: build/test_sequencer.sp
 
--include mk/sequencer.mk
+include mk/sequencer.mk
 
 # tests of the project's own scripts and logic
-test: all
+test: all test-rtl test-gates
 	$(PYTHON) -m pytest -q tests
 
 # main job: whole macro, -10 dBm burst, tt

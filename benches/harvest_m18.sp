@@ -28,7 +28,7 @@ CLD VLOAD 0 5p
 .ic v(xdut.xrect.s1)=0.167 v(xdut.xrect.s2)=0.333 v(xdut.xrect.s3)=0.5
 .ic v(xdut.xrect.s4)=0.667 v(xdut.xrect.s5)=0.833
 * power-good state set high: 1.0 V lies inside the hysteresis
-.include benches/pg_high.ic
+.ic v(PG)=1.0 v(xdut.xmon.cout)=1.0 v(xdut.xmon.g1)=0 v(xdut.xmon.pgb)=0 v(xdut.xmon.okp)=1.0
 
 .control
 set num_threads=1

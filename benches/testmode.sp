@@ -3,7 +3,10 @@
 .include cells/monitor.sp
 .include cells/sucrect_core.sp
 .include cells/sucrect.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include build/test_sequencer.sp
+* trtol=1: at the default, gear lets a kit flop's latch settle wrong on a step
+.option trtol=1
 
 XDUT RFP RFN TDRV VSTORE VLOAD PG TRIM0 TRIM1 TRIM2 VDDT TCK TMS TDI TRST_N PGT 0 sucrect
 
@@ -42,7 +45,7 @@ CLD VLOAD 0 5p
 
 .control
 set num_threads=1
-save v(VSTORE) v(VLOAD) v(PG) v(xdut.sw_en) v(VDDT)
+save v(VSTORE) v(VLOAD) v(PG) v(xdut.sw_en)
 * stop 3 us after power-good (switch opens 2 to 5 TCK later, judged 2 us after),
 * or at 55 us
 stop when v(PG) > 0.5
@@ -54,6 +57,8 @@ if tnow < 54.9u
   stop when time > $&tend
   resume
 end
-wrdata testmode.dat v(xdut.sw_en) v(PG) v(VSTORE) v(VLOAD) v(VDDT)
+set wr_singlescale
+set wr_vecnames
+wrdata testmode_events.txt v(xdut.sw_en) v(pg) v(vstore) v(vload)
 .endc
 .end

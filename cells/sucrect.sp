@@ -14,4 +14,7 @@ XCTMS TMS VSS cparasitic c=30f
 XCTDI TDI VSS cparasitic c=30f
 XCTRS TRST_N VSS cparasitic c=30f
 XCPGT PGT VSS cparasitic c=30f
+
+* reset pulled low on chip: 136 kohm, 10 uA from a 1.32 V tester
+XRTRS TRST_N VSS VSS rhigh w=0.5u l=50u b=0
 .ends sucrect

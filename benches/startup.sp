@@ -1,0 +1,61 @@
+* startup: monitor on store ramps to 1.5 V in 1 us, 10 us, 40 us and 1 ms
+.include cells/monitor.sp
+
+* store ramp through 100 ohm onto the store capacitor, mid trim code
+.param tramp=1m
+vsrc src 0 pwl(0 0 20n 0 {20n+tramp} 1.5)
+rsrc src vst 100
+cst vst 0 100p
+xmon vst 0 0 vst pg 0 monitor
+
+* PG load: load-switch driver, sequencer input and pad
+cpg pg 0 0.3p
+
+.control
+set num_threads=1
+save v(vst) v(pg) v(xmon.vref) v(xmon.xcmp.ns)
+
+* The 1 ms ramp, held 100 us at 1.5 V, gives the operating points that the fast ramps must reach.
+* Results pass between runs as variables, since each run starts a new plot.
+alterparam tramp=1m
+reset
+tran 0.5u 1.12m
+meas tran tlow when v(vst)=0.9 rise=1
+meas tran pg_slow max v(pg) from=0 to=tlow
+meas tran vref_op find v(xmon.vref) at=1.12m
+meas tran bias_op find v(xmon.xcmp.ns) at=1.12m
+meas tran pg_end_slow find v(pg) at=1.12m
+let ok = pg_end_slow gt 1.4
+set pg_early = "$&pg_slow"
+set vref_final = "$&vref_op"
+set bias_final = "$&bias_op"
+set settled = "$&ok"
+
+* Fast ramps, judged 20 us after the store stops rising
+foreach ramp 1u 10u 40u
+  alterparam tramp=$ramp
+  reset
+  let tend = $ramp + 20u
+  set tstop = "$&tend"
+  let tjudge = tend - 0.1u
+  set tjudge = "$&tjudge"
+  tran 20n $tstop
+  meas tran tlow when v(vst)=0.9 rise=1
+  meas tran pg_fast max v(pg) from=0 to=tlow
+  meas tran vref_end find v(xmon.vref) at=$tjudge
+  meas tran bias_end find v(xmon.xcmp.ns) at=$tjudge
+  meas tran pg_end find v(pg) at=$tjudge
+  let worst = pg_fast
+  if pg_fast lt $pg_early
+    let worst = $pg_early
+  end
+  set pg_early = "$&worst"
+  let ok = $settled * (abs(vref_end / $vref_final - 1) lt 0.02) * (abs(bias_end / $bias_final - 1) lt 0.05) * (pg_end gt 1.4)
+  set settled = "$&ok"
+  echo ramp $ramp: pg below 0.9 V $&pg_fast, vref $&vref_end of $vref_final, bias $&bias_end of $bias_final, pg $&pg_end
+end
+
+echo "settled = $settled"
+echo "pg_early_v = $pg_early"
+.endc
+.end
