@@ -43,3 +43,54 @@ ngspice parameter names
 Subcircuit parameters named ``ln`` and ``lp`` in the first trial stage stopped
 ngspice with "undefined parameter", because ``ln`` is a function. The cells use
 fixed sizes and the trial decks use plain names.
+
+Reference dipped when its precharge disconnected
+------------------------------------------------
+
+The reference's start-up circuit first drove VREF directly from a follower and a
+sink, and VREF dipped 6 % at ss_cold when the sink turned off after the follower
+(startup bench, ss_cold). The precharge level is now built on its own node and
+joined to VREF through a transmission gate, and the replica is stopped one
+inverter later than the gate opens.
+
+Monitor drew over a microamp with PG high
+-----------------------------------------
+
+The first monitor drew 1.3 to 1.5 uA at tt (quiescent bench). The detector's
+output floated mid-rail while the detector was off, and the inverter after it
+drew through-current. That node is now pulled to the store while PG is high, and
+a current-source-loaded stage restores the level.
+
+PG rose at 0.55 V on a 10 us ramp at ss_cold
+--------------------------------------------
+
+The replica detector that holds PG low until the reference has settled was slowed
+by a large thick-oxide device and by the long rhigh's own capacitance (a 25 Mohm,
+0.3 pF line, about 16 us), so its level lagged further than VREF and PG rose early
+(startup bench, ss_cold). Small replica devices and a 1 us delay on the detector's
+ready signal fixed it.
+
+Time step too small at PG edges
+-------------------------------
+
+With gear integration, ngspice stopped with "timestep too small" where a switch
+shorted a kit MIM, whose model has only 55 mohm in series. A small rppd in series
+with each such capacitor and its switch, and 1 to 2 fF of wire load on logic
+nodes, removed the stops in the quiescent and startup benches.
+
+Sequencer flop flipped without a clock edge
+-------------------------------------------
+
+In the transistor run of the mapped sequencer, the first synchroniser flop's
+output flipped when PG moved, with the clock steady, so the switch opened 2.25
+instead of 3.25 TCK cycles after PG. ngspice's gear integration at the default
+trtol accepted a step in which the kit flop's latch settled the wrong way. The
+testmode deck sets trtol=1, checked against a trap run with a 0.2 ns step; trap
+itself stops at ff_hot on the TCK edges, so it is not used.
+
+Unused key-register bit
+-----------------------
+
+The first sequencer RTL stored eight key bits but compared the window that the
+incoming TDI bit completes, so Yosys dropped one flop and Verilator flagged it.
+The register is now seven stored bits plus TDI.

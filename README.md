@@ -49,7 +49,31 @@ failing item stands in `signoff/pending`, which CI prints.
 
 ## Stage count
 
-STAGE_TEXT
+`make sweep-stages` runs the chain of `cpr_stage` for N = 2 to 10 at tt behind the
+board match and writes `doc/stage_sweep.csv` and `doc/stage_sweep.png` (schematic,
+pins loaded with an estimated 40 fF each for pad and test switch). For each N it
+finds the amplitude at which a match tuned to the chain's own input delivers the
+power that the chain absorbs at -18 dBm and a 1.0 V output, and reuses that match
+at -15 dBm and 0.6 V.
+
+| N | Rp (kohm) | Cin (pF) | Cin limit (pF) | match loss (%) | PCE -18 dBm (%) | PCE -15 dBm (%) | RF-off leak, ff_hot (nA) | 10 MHz test current (uA) |
+|---|---|---|---|---|---|---|---|---|
+| 2 | 52.79 | 0.06352 | 0.1473 | 47.21 | 23.27 | 34.81 | 5067 | 1.402 |
+| 3 | 22.79 | 0.07749 | 0.2012 | 34.53 | 40.47 | 31.29 | 652.8 | 2.934 |
+| 4 | 16.94 | 0.09293 | 0.2267 | 30.63 | 36.99 | 25.43 | 179.6 | 3.683 |
+| 5 | 15.46 | 0.1085 | 0.2354 | 29.49 | 31.33 | 19.48 | 78.57 | 3.963 |
+| 6 | 13.5 | 0.1249 | 0.2489 | 27.88 | 27.12 | 17.84 | 44.05 | 4.052 |
+| 7 | 11.86 | 0.1415 | 0.2628 | 26.39 | 23.46 | 16.27 | 28.5 | 4.091 |
+| 8 | 10.55 | 0.1581 | 0.2762 | 25.1 | 20.34 | 14.75 | 20.2 | 4.112 |
+| 9 | 11.5 | 0.1736 | 0.2663 | 26.04 | 17.08 | 13.08 | 15.23 | 4.125 |
+| 10 | 11.89 | 0.1892 | 0.2626 | 26.41 | 14.85 | 11.55 | 12 | 4.134 |
+
+Efficiency at -18 dBm peaks at three stages, but the RF-off leakage falls by about
+a factor of two for each stage added, because the store's 1.2 V is shared among
+them. The rectifier and the clamp share 100 nA at ff_hot, so we chose six stages:
+44 nA of leakage leaves room for the clamp, and six stages still give 27 % at
+-18 dBm (four times the 1.0 uA load) and 18 % at -15 dBm against the required 12 %.
+Seven or more stages gain little test-mode current and lose efficiency.
 
 ## Layout of the project
 
