@@ -1,4 +1,4 @@
-* startup: monitor on store ramps to 1.5 V in 1 us, 10 us, 40 us and 1 ms
+* startup: monitor on store ramps to 1.5 V in 1 us, 10 us, 40 us, 100 us and 1 ms
 .include cells/monitor.sp
 
 * store ramp through 100 ohm onto the store capacitor, mid trim code
@@ -11,28 +11,47 @@ xmon vst 0 0 vst pg 0 monitor
 * PG load: load-switch driver, sequencer input and pad
 cpg pg 0 0.3p
 
+* The kit's OSDI models have no Newton limiting, so a step that jumps a logic edge can run away to
+* NaN. These tolerances make the step control see the femtofarad logic nodes (see benches/trim.py).
+.option chgtol=1e-17 abstol=1e-14
+
 .control
 set num_threads=1
 save v(vst) v(pg) v(xmon.vref) v(xmon.xcmp.ns)
+
+* Measures go to /dev/null, so the bench prints only its two figures. Each starts at -1, which no
+* time or voltage here can take, and a measure that fails leaves it there and stops the run.
 
 * The 1 ms ramp, held 100 us at 1.5 V, gives the operating points that the fast ramps must reach.
 * Results pass between runs as variables, since each run starts a new plot.
 alterparam tramp=1m
 reset
 tran 0.5u 1.12m
-meas tran tlow when v(vst)=0.9 rise=1
-meas tran pg_slow max v(pg) from=0 to=tlow
-meas tran vref_op find v(xmon.vref) at=1.12m
-meas tran bias_op find v(xmon.xcmp.ns) at=1.12m
-meas tran pg_end_slow find v(pg) at=1.12m
+let tlow = -1
+let pg_slow = -1
+let vref_op = -1
+let bias_op = -1
+let pg_end_slow = -1
+meas tran tlow when v(vst)=0.9 rise=1 > /dev/null
+meas tran pg_slow max v(pg) from=0 to=tlow > /dev/null
+meas tran vref_op find v(xmon.vref) at=1.12m > /dev/null
+meas tran bias_op find v(xmon.xcmp.ns) at=1.12m > /dev/null
+meas tran pg_end_slow find v(pg) at=1.12m > /dev/null
+foreach measure tlow pg_slow vref_op bias_op pg_end_slow
+  if $measure lt -0.5
+    echo measure $measure failed on the 1 ms ramp
+    quit 1
+  end
+end
 let ok = pg_end_slow gt 1.4
 set pg_early = "$&pg_slow"
 set vref_final = "$&vref_op"
 set bias_final = "$&bias_op"
 set settled = "$&ok"
 
-* Fast ramps, judged 20 us after the store stops rising
-foreach ramp 1u 10u 40u
+* Fast ramps, judged 20 us after the store stops rising. At ss_cold the reference core alone lags
+* furthest on ramps near 100 us, so that ramp checks that the start-up window covers them.
+foreach ramp 1u 10u 40u 100u
   alterparam tramp=$ramp
   reset
   let tend = $ramp + 20u
@@ -40,11 +59,22 @@ foreach ramp 1u 10u 40u
   let tjudge = tend - 0.1u
   set tjudge = "$&tjudge"
   tran 20n $tstop
-  meas tran tlow when v(vst)=0.9 rise=1
-  meas tran pg_fast max v(pg) from=0 to=tlow
-  meas tran vref_end find v(xmon.vref) at=$tjudge
-  meas tran bias_end find v(xmon.xcmp.ns) at=$tjudge
-  meas tran pg_end find v(pg) at=$tjudge
+  let tlow = -1
+  let pg_fast = -1
+  let vref_end = -1
+  let bias_end = -1
+  let pg_end = -1
+  meas tran tlow when v(vst)=0.9 rise=1 > /dev/null
+  meas tran pg_fast max v(pg) from=0 to=tlow > /dev/null
+  meas tran vref_end find v(xmon.vref) at=$tjudge > /dev/null
+  meas tran bias_end find v(xmon.xcmp.ns) at=$tjudge > /dev/null
+  meas tran pg_end find v(pg) at=$tjudge > /dev/null
+  foreach measure tlow pg_fast vref_end bias_end pg_end
+    if $measure lt -0.5
+      echo measure $measure failed on the $ramp ramp
+      quit 1
+    end
+  end
   let worst = pg_fast
   if pg_fast lt $pg_early
     let worst = $pg_early
@@ -52,7 +82,7 @@ foreach ramp 1u 10u 40u
   set pg_early = "$&worst"
   let ok = $settled * (abs(vref_end / $vref_final - 1) lt 0.02) * (abs(bias_end / $bias_final - 1) lt 0.05) * (pg_end gt 1.4)
   set settled = "$&ok"
-  echo ramp $ramp: pg below 0.9 V $&pg_fast, vref $&vref_end of $vref_final, bias $&bias_end of $bias_final, pg $&pg_end
+  echo ramp $ramp: PG below 0.9 V reached $&pg_fast V, VREF $&vref_end of $vref_final V, bias $&bias_end of $bias_final V, PG $&pg_end V
 end
 
 echo "settled = $settled"

@@ -15,9 +15,7 @@ CODES = range(8)
 STORE_PWL = "0 0 10u 0.75 80u 0.75 980u 1.2 1880u 0.75"
 STOP_TIME = "1880u"
 
-# ngspice with gear now and then stalls on the PG edge ("timestep too small"); a run that stalls is
-# repeated with the next step limit, which moves the time points off the stall
-STEP_LIMITS = ("0.25u", "0.2u", "0.3u", "0.15u", "0.35u")
+STEP_LIMIT = "0.25u"
 
 DECK = """* trim run, code {code}, {temp} C
 .include {header}
@@ -33,6 +31,11 @@ rt1 t1 {strap1} 10
 rt2 t2 {strap2} 10
 xmon vst t0 t1 t2 pg 0 monitor
 cpg pg 0 0.3p
+
+* The kit's OSDI models have no Newton limiting, so a step that jumps a PG edge can run away to NaN,
+* and ngspice then restarts every shorter step from that NaN. With the default chgtol and abstol the
+* step control ignores the femtofarad logic nodes, so these tolerances make it see the edge coming.
+.option chgtol=1e-17 abstol=1e-14
 
 * temperature check: the header sets the corner's temperature and the control block overrides it
 btemp tsense 0 v=temper
@@ -125,20 +128,16 @@ def simulate(code, temp, env, root, workdir):
     wave_path = workdir / f"trim_{name}.dat"
     log_path = workdir / f"trim_{name}.log"
     strap0, strap1, strap2 = straps(code)
-    for step in STEP_LIMITS:
-        deck_path.write_text(DECK.format(
-            code=code, temp=temp, header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
-            root=root, pwl=STORE_PWL, stop=STOP_TIME, step=step, wave=wave_path.name,
-            strap0=strap0, strap1=strap1, strap2=strap2))
-        if wave_path.exists():
-            wave_path.unlink()
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir,
-                                capture_output=True, text=True)
-        output = result.stdout + result.stderr
-        log_path.write_text(output)
-        if "Timestep too small" not in output:
-            break
-        print(f"# {deck_path.name} stalled with step {step}", flush=True)
+    deck_path.write_text(DECK.format(
+        code=code, temp=temp, header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
+        root=root, pwl=STORE_PWL, stop=STOP_TIME, step=STEP_LIMIT, wave=wave_path.name,
+        strap0=strap0, strap1=strap1, strap2=strap2))
+    if wave_path.exists():
+        wave_path.unlink()
+    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir,
+                            capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    log_path.write_text(output)
     if result.returncode != 0:
         raise TrimError(f"ngspice failed on {deck_path.name}, see {log_path.name}")
     for marker in ("Timestep too small", "simulation(s) aborted", "Error"):

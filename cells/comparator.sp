@@ -2,12 +2,12 @@
 .subckt comparator VDD INP INN OUT VSS
 
 * bias, subthreshold beta multiplier
-* I = n*VT*ln(8)/RB, about 7 nA at tt and 12 nA at ff_hot
+* I = n*VT*ln(8)/RB, about 6 nA at tt and 13 nA at ff_hot
 XMP1 VN VP VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP2 VP VP VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMN1 VN VN VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMN2 VP VN NS VSS sg13_lv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XRB NS VSS VSS rhigh w=0.5u l=3500u b=0
+XRB NS VSS VSS rhigh w=0.5u l=5000u b=0
 
 * bias start-up
 * X follows the store up through CX and pulls VP down until VN rises; MS3 leaks enough to hold X
@@ -26,7 +26,7 @@ XML2 D2 D1 VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * second stage
 XMCP O2 D2 VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMCN O2 VN VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCN O2 VN VSS VSS sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMH O2 X VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * output

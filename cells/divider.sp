@@ -1,20 +1,20 @@
 * divider: rhigh ladder with a 3-bit tap trim and a PG-shorted hysteresis segment
 .subckt divider VDD TAP PG TRIM0 TRIM1 TRIM2 VSS
 
-* ladder, rhigh 0.5 um wide, about 16.7 Mohm (60 nA at 1.0 V, tt)
+* ladder, rhigh 0.5 um wide, about 20.9 Mohm (48 nA at 1.0 V, tt; 73 nA at 1.0 V, ff_hot)
 * Tap k sits at 0.392/(1 + 0.025*(k - 4)) of the ladder, so code 4 rises at 1.00 V at tt and each code
 * moves the threshold by 2.5%. RH is 9.4% of the ladder above every tap, so the hysteresis is 0.094
 * times the rising threshold plus about 11 mV from the reference line sensitivity.
-XRH VDD N1 VSS rhigh w=0.5u l=531u b=0
-XRU N1 T0 VSS rhigh w=0.5u l=2658u b=0
-XRT0 T0 T1 VSS rhigh w=0.5u l=66.5u b=0
-XRT1 T1 T2 VSS rhigh w=0.5u l=63.0u b=0
-XRT2 T2 T3 VSS rhigh w=0.5u l=59.8u b=0
-XRT3 T3 T4 VSS rhigh w=0.5u l=56.8u b=0
-XRT4 T4 T5 VSS rhigh w=0.5u l=54.0u b=0
-XRT5 T5 T6 VSS rhigh w=0.5u l=51.4u b=0
-XRT6 T6 T7 VSS rhigh w=0.5u l=49.1u b=0
-XRB T7 VSS VSS rhigh w=0.5u l=2060u b=0
+XRH VDD N1 VSS rhigh w=0.5u l=663.75u b=0
+XRU N1 T0 VSS rhigh w=0.5u l=3322.5u b=0
+XRT0 T0 T1 VSS rhigh w=0.5u l=83.125u b=0
+XRT1 T1 T2 VSS rhigh w=0.5u l=78.75u b=0
+XRT2 T2 T3 VSS rhigh w=0.5u l=74.75u b=0
+XRT3 T3 T4 VSS rhigh w=0.5u l=71u b=0
+XRT4 T4 T5 VSS rhigh w=0.5u l=67.5u b=0
+XRT5 T5 T6 VSS rhigh w=0.5u l=64.25u b=0
+XRT6 T6 T7 VSS rhigh w=0.5u l=61.375u b=0
+XRB T7 VSS VSS rhigh w=0.5u l=2575u b=0
 
 * compensation, C*R equal on every section (0.3 pF in series)
 * The tap then divides fast ramps as it divides DC; the trim sections share one capacitor.

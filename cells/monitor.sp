@@ -8,9 +8,10 @@ XCMP VSTORE TAP VREF COUT VSS comparator
 * reference detector, runs while PG is low
 * A replica of the reference at a much higher current density gives BD, about 6% under VREF at ss_cold
 * and further under at tt and ff_hot. OK rises only once VREF has stayed above BD for about 1 us, so PG
-* cannot rise on a reference that is still charging. DX starts high with the store, so the detector
-* powers up reporting not ready.
-XMDS SD PG VSTORE VSTORE sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* cannot rise on a reference that is still charging. Below about 0.8 V at ss_cold the detector's own
+* bias is too weak and DX can sit low (ready), so the reference's start-up window covers every ramp on
+* which VREF would still lag there.
+XMDS SD PG VSTORE VSTORE sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XRD SD AD VSS rhigh w=0.5u l=6760u b=0
 XMDA AD AD VSS VSS sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMDK AD PG VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -33,6 +34,10 @@ XMDR OKH DX VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMDCK OKH PG VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMDOP OKN OKH VSTORE VSTORE sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMDON OKN OKH VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* OKH used to creep through the OKN trip point; the crowbar current dipped the store, the detector
+* glitched, MDR cleared OKH and it started again, so at ff_hot PG could miss a fast ramp. MOKF latches
+* OK once OKN falls; MDR and MDCK still clear it.
+XMOKF OKH OKN VSTORE VSTORE sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * PG logic: PG = COUT and (OK or PG)
 * OKN is low when the detector reports ready; OKP = not(OKN and PGB)
@@ -50,6 +55,11 @@ XMNN2 GM OKP VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd
 * PG driver, about 10 ns into 0.3 pF
 XMPP PG G1 VSTORE VSTORE sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPN PG G1 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Below about 0.15 V the gates above are too weak to set G1, and PG would sit near half the store.
+* PGB follows the store there, so this low-threshold keeper holds PG down; it is off while PG is high,
+* and stacked to halve its leakage.
+XMPK1 PG PGB PK VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPK2 PK PGB VSS VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * wires
 XWK OKH VSS cparasitic c=1f

@@ -6,9 +6,11 @@
 XM1 VDD VREF VREF VSS sg13_lv_nmos w=20u l=0.5u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 XM2 VREF VREF VSS VSS sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
-* start-up window, about 15 us after the store stops rising
-* EN is high while T lags VDD, so a slow store ramp gets no window and needs none
-XRT VDD T VSS rhigh w=0.5u l=2750u b=0
+* start-up window, 18 us after a fast store ramp at tt (10 us at ff_hot, 28 us at ss_cold)
+* EN is high while T lags VDD. At ss_cold the core alone lags the store on every ramp faster than about
+* 150 us to 1.5 V, and the detector in the monitor cannot hold PG low below about 0.8 V, so T's time
+* constant is set for the window to cover those ramps. Slower ramps get no window and need none.
+XRT VDD T VSS rhigh w=0.5u l=5500u b=0
 XCT T VSS cap_cmim w=36u l=36u
 XI1P X1 T VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XI1N X1 T VSS VSS sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -117,3 +117,31 @@ def test_search_stops_at_the_last_code():
 def test_straps():
     assert trim.straps(4) == ["0", "0", "vst"]
     assert trim.straps(3) == ["vst", "vst", "0"]
+
+
+def fake_ngspice(monkeypatch, output, returncode=0):
+    def run(args, cwd, capture_output, text):
+        return trim.subprocess.CompletedProcess(args, returncode, stdout=output, stderr="")
+    monkeypatch.setattr(trim.subprocess, "run", run)
+
+
+def signoff_env(tmp_path):
+    return {"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice")}
+
+
+def test_stalled_run_fails(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, "TEMP 27\ndoAnalyses: TRAN:  Timestep too small; time = 0.00049685\n")
+    with pytest.raises(trim.TrimError, match="Timestep too small"):
+        trim.simulate(4, 27.0, signoff_env(tmp_path), ROOT, tmp_path)
+
+
+def test_run_at_wrong_temperature_fails(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, "TEMP 27\n")
+    with pytest.raises(trim.TrimError, match="ran at 27"):
+        trim.simulate(4, 0.0, signoff_env(tmp_path), ROOT, tmp_path)
+
+
+def test_run_without_waveform_fails(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, "TEMP 70\n")
+    with pytest.raises(trim.TrimError, match="no waveform"):
+        trim.simulate(4, 70.0, signoff_env(tmp_path), ROOT, tmp_path)
