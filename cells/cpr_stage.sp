@@ -13,12 +13,13 @@
 XCPA A RFP cap_cmim w=12u l=12u
 XCPB B RFN cap_cmim w=12u l=12u
 
-* NMOS clamp pair in an isolated p-well tied to IN
+* NMOS clamp pair in the substrate
 * 2/0.5 um: long enough for the low long-channel threshold, short enough for gate charge
-* bulk on IN avoids body effect in the upper stages
-XMNA A B IN IN sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNB B A IN IN sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XISO IN OUT VSS isolbox w=8u l=6u
+* Bulk on VSS, not in an isolbox on IN: the body effect costs about 11 % of the -18 dBm
+* current but halves the RF-off leakage, and the isolbox's junction model stalled
+* ngspice in the 10 MHz test drive.
+XMNA A B IN VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNB B A IN VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * PMOS pass pair, n-well on OUT
 * 4/0.5 um: twice the NMOS width for hole mobility

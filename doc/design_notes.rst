@@ -78,6 +78,44 @@ shorted a kit MIM, whose model has only 55 mohm in series. A small rppd in serie
 with each such capacitor and its switch, and 1 to 2 fF of wire load on logic
 nodes, removed the stops in the quiescent and startup benches.
 
+Trim decks stalled at PG edges
+------------------------------
+
+Sixteen of 24 ss_cold trim decks stopped with "timestep too small". At the
+default charge and current tolerances ngspice's step control did not see the
+charge on femtofarad logic nodes and took a 0.25 us step across a PG edge; the
+kit's PSP model has no Newton limiting, the first iterations ran to hundreds of
+volts and NaN, and every shorter step restarted from there. The trim, quiescent and
+startup decks set ``chgtol=1e-17 abstol=1e-14``, after which 230 decks over
+corners, codes and step limits ran clean and the thresholds moved by less than
+1 mV. A retry on other step limits that had covered the stalls was removed.
+
+PG rose early on 70 to 130 us ramps at ss_cold
+----------------------------------------------
+
+On store ramps of 70 to 130 us at ss_cold, PG rose at a 0.70 to 0.82 V store. The
+reference's start-up window (about 15 us) closed before the ramp ended and the
+core then lagged (VREF 0.23 V at a 0.71 V store), and the detector, unbiased below
+about 0.8 V, reported ready. The window resistor was doubled (window 28 us at
+ss_cold after a fast ramp), and a 100 us ramp was added to the startup bench. A
+scan of ramps from 30 us to 1 ms at every corner then kept PG below 12 mV until
+the store passed 0.9 V.
+
+Detector ready latch raced at ff_hot
+------------------------------------
+
+The detector's ready node crept slowly through the next gate's trip point at
+ff_hot; the crowbar current dipped the store, the detector glitched and cleared
+the node again, and PG stayed low 20 us after a 1 us ramp once a PG keeper was
+added. A small PMOS now latches the ready node.
+
+PG at half the store near 0.1 V
+-------------------------------
+
+On the 1 ms ramp at ff_hot, PG followed half the store near 0.1 V (57 mV), because
+the PG logic has no gain at that supply. A stacked keeper on PG, gated by PGB,
+holds PG down there (11.7 mV after the fix).
+
 Sequencer flop flipped without a clock edge
 -------------------------------------------
 
@@ -94,3 +132,27 @@ Unused key-register bit
 The first sequencer RTL stored eight key bits but compared the window that the
 incoming TDI bit completes, so Yosys dropped one flop and Verilator flagged it.
 The register is now seven stored bits plus TDI.
+
+Isolated p-well stalled the 10 MHz test drive
+---------------------------------------------
+
+The first rectifier had its NMOS pairs in isolboxes with the p-well on the stage
+input. In the 10 MHz test drive from a discharged store, ngspice stopped with
+"timestep too small" at the first stage's pump node within the first 0.1 to 2 us,
+whatever the integration options; removing the isolbox's perimeter junction term
+in the upper stages let the run finish. The NMOS pairs now sit in the substrate.
+The body effect costs about 11 % of the -18 dBm current (ideal-drive chain at tt)
+and halves the RF-off leakage (44 to 21 nA for six stages at ff_hot).
+
+Test-switch wells
+-----------------
+
+With the switch's wells biased only through the devices' own junctions, the off
+loss at -10 dBm and ff_hot was 1.74 %: a swing of +-0.37 V never forward-biases the
+junctions, so the gates stayed at 0 V and conducted. Small cross-coupled peak
+detectors on the RF pins now pump the wells, and drivers that need no VDDT hold the
+gates at the well levels (0.22 % at ff_hot). Detectors of 0.5 and 1 um lost 0.35
+and 0.66 % at their zero crossings, so the smallest device is used. Thick-oxide
+detectors with the deep n-well on the positive well let the well-to-well
+capacitance drag the negative well up at ss_cold (0.5 % at -18 dBm), so the deep
+n-well sits on VDDT.
