@@ -37,8 +37,8 @@ if tnow < 20.4u
   stop when time > $&tend
   resume
 end
-meas tran tpg when v(PG)=0.5 rise=1
-meas tran vstore_pg find v(VSTORE) when v(PG)=0.5 rise=1
+meas tran tpg when v(PG)=0.5 rise=1 > /dev/null
+meas tran vstore_pg find v(VSTORE) when v(PG)=0.5 rise=1 > /dev/null
 if tnow < 20.4u
   let t_pg_us = tpg*1e6
   let vstore_at_pg_v = vstore_pg

@@ -33,7 +33,7 @@ set num_threads=1
 save i(VST)
 * 1,000 RF cycles to settle, 500 to average; step at most a fortieth of a cycle
 tran 27.32p 1.6393u 0 27.32p
-meas tran istore avg i(VST) from=1.0929u to=1.6393u
+meas tran istore avg i(VST) from=1.0929u to=1.6393u > /dev/null
 * 31.62 uW available at -15 dBm
 let pce_pct = 100*0.6*istore/31.623e-6
 print pce_pct

@@ -35,8 +35,8 @@ set num_threads=1
 save i(VST) v(PG)
 * 1,000 RF cycles to settle, 500 to average; step at most a fortieth of a cycle
 tran 27.32p 1.6393u 0 27.32p
-meas tran istore avg i(VST) from=1.0929u to=1.6393u
-meas tran pg_end find v(PG) at=1.6393u
+meas tran istore avg i(VST) from=1.0929u to=1.6393u > /dev/null
+meas tran pg_end find v(PG) at=1.6393u > /dev/null
 if pg_end > 0.9
   let iload_ua = istore*1e6
   print iload_ua
