@@ -15,8 +15,10 @@ the gate near the stage output, so the diode saw the whole stage voltage across 
 conducted, and pulled the gate down until the PMOS switch conducted. Referring the
 diode to the switch's own node (which shares its DC level with the gate once RF
 stops) and placing the leaker across Caux brought the same chain to 180 nA, and six
-stages to 44 nA. The old connection is kept as the planted fault
-``aux_diode_to_input`` (163 nA for six stages, same run).
+stages to 44 nA. The old connection was tried as a planted fault, but in the
+leakage bench (transient, with the clamp) it raised the figure only from 53 to
+83 nA, under the 100 nA limit, so the planted fault is now a short comparator bias
+resistor, which the quiescent row catches (342 nA against 200).
 
 Four stages leaked too much with RF off
 ---------------------------------------
@@ -156,3 +158,12 @@ and 0.66 % at their zero crossings, so the smallest device is used. Thick-oxide
 detectors with the deep n-well on the positive well let the well-to-well
 capacitance drag the negative well up at ss_cold (0.5 % at -18 dBm), so the deep
 n-well sits on VDDT.
+
+Test mode stalls at ff_hot
+--------------------------
+
+In the CI run the test drive raised power-good within 50 us at tt (39.3 us) and
+ss_cold (33.0 us) but not at ff_hot, where the store reached only 0.49 V in 55 us:
+about 3 uA of the drive's 3.6 uA is drawn from a half-charged store there. The
+cause is not found yet; the first suspect is the clamp's first cut at low store
+voltage. The row stands in ``signoff/pending``.

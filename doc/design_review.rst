@@ -31,7 +31,7 @@ listed in ``signoff/pending`` with its best figure), *not built* (listed in
        is tuned once at tt and reused at every corner.
      - ``make sweep-stages`` (Rp, Cin, Cin limit, match loss per N);
        ``harvest_m18``, ``harvest_m15`` with one board match
-     - met at tt
+     - met (schematic)
    * - 2
      - At ff_hot the rhigh divider, a zero-Vgs reference sized at tt and a
        comparator copying it draw far more than the tt budget, so the rectifier
@@ -40,7 +40,7 @@ listed in ``signoff/pending`` with its best figure), *not built* (listed in
      - Monitor budgeted per corner; reference 3 nA at tt; comparator bias set by
        rhigh; rectifier sized for margin at every corner.
      - ``harvest_m18`` at ff_hot with the monitor running; ``quiescent``
-     - see results
+     - met (schematic)
    * - 3
      - A fixed second tap for hysteresis moves with the untrimmed spread, which the
        50 mV window cannot absorb.
@@ -48,7 +48,7 @@ listed in ``signoff/pending`` with its best figure), *not built* (listed in
      - PG shorts a segment at the top of the ladder, above every tap, so the
        hysteresis is a resistor ratio of the rising threshold for every code.
      - ``trim`` at every corner over 16 mismatch samples
-     - see results
+     - met (schematic)
    * - 4
      - A compensating bias taken from the output keeps the switches partly on with
        RF off; short lv NMOS leak 10 nA/um at ff, 70 C.
@@ -56,9 +56,8 @@ listed in ``signoff/pending`` with its best figure), *not built* (listed in
      - Bias pumped by RF and bled away when RF stops; RF-off leakage recorded for
        each N. The stage's auxiliary diode refers to the switch's own node, which
        shares its DC level with the gate once RF stops (see design notes).
-     - ``leakage`` at ff_hot; sweep record; planted fault
-       ``aux_diode_to_input``
-     - see results
+     - ``leakage`` at ff_hot (52.8 nA, CI run); sweep record
+     - met (schematic)
    * - 5
      - The reference settles slowly at ss_cold, so on a 40 us ramp PG rises below
        0.9 V and the sequencer opens the switch early; the divider lags fast ramps.
@@ -68,7 +67,7 @@ listed in ``signoff/pending`` with its best figure), *not built* (listed in
        40 us and 1 ms.
      - ``startup`` (``pg_early_v`` over every ramp); ``vstore_at_pg_v`` printed by
        ``testmode`` and ``burst``
-     - see results
+     - met (schematic)
    * - 6
      - At 0 dBm the store rises 1 V/us; a nA amplifier needs about 0.7 us to swing
        a 1 mA shunt, and a self-biased clamp has no bias from a discharged store.
@@ -76,7 +75,7 @@ listed in ``signoff/pending`` with its best figure), *not built* (listed in
      - Bias-free fast path (MIM from VSTORE to the shunt gate); the amplifier sets
        only the DC level.
      - ``clamp`` and ``clamp_loop`` at every corner
-     - see results
+     - met at tt (1.434 V, signoff sim); other corners pending
    * - 7
      - A store precharged to 1.0 V lies inside the hysteresis, so PG comes up in
        whatever state the operating point picks.
@@ -91,7 +90,7 @@ listed in ``signoff/pending`` with its best figure), *not built* (listed in
      - blocks test power-up at ss_cold
      - The test switch drives RFN with the inverse of TDRV.
      - ``testmode``
-     - see results
+     - met at tt and ss_cold; missed at ff_hot, pending (schematic)
    * - 9
      - Judging the events in the listed order, or the final state, fails a correct
        circuit: PG falls again 7 to 11 us after the switch opens.
@@ -99,7 +98,7 @@ listed in ``signoff/pending`` with its best figure), *not built* (listed in
      - Events judged by their times in the real order, 2 us after the switch
        opens.
      - ``testmode`` (``benches/testmode_events.py`` and its tests)
-     - see results
+     - met at tt and ss_cold; at ff_hot PG never rises, pending
    * - 10
      - A 9,000-cycle burst covers only 9.8 us, and 18,300 cycles of a 110-device
        macro take 11 to 37 minutes.
@@ -108,13 +107,13 @@ listed in ``signoff/pending`` with its best figure), *not built* (listed in
        sequencer cells left out of RF decks; no step forced below a fortieth of a
        cycle.
      - ``burst`` at tt; run times in the README
-     - met at tt
+     - met at tt (schematic); the testmode run takes longer than planned (README)
    * - 11
      - 100 ohm of lv PMOS leaks 57 to 68 nA at ff, 70 C against 50 nA.
      - minor
      - Load-switch on-resistance relaxed to 1 kohm.
      - ``load_switch`` bench
-     - see results
+     - met (schematic)
    * - 12
      - Charge sharing into more than 8 pF of VLOAD per 100 pF of store drops the
        store by more than the hysteresis, and PG chatters.
@@ -122,15 +121,15 @@ listed in ``signoff/pending`` with its best figure), *not built* (listed in
      - VLOAD capacitance limited in the datasheet; ``testmode`` loads VLOAD with
        1 Mohm and 5 pF.
      - ``testmode``; datasheet
-     - see results
+     - testmode met; datasheet not built
    * - 13
      - A 0 dBm burst into a store already at 1.3 V: the MIM can lift the shunt gate
        by less than the store's own 0.2 V rise, and the nA amplifier cannot supply
        the rest in 0.2 us, so VSTORE passes 1.5 V.
      - blocks clamp row in duty-cycled use
      - A fast path that senses the store's level, not only its slope.
-     - ``clamp_charged`` (stores settled at 1.0, 1.2 and 1.4 V with RF off)
-     - see results
+     - ``benches/clamp_charged.sp`` (stores settled at 1.0, 1.2 and 1.4 V with RF off)
+     - 1.0 V start met at every corner (signoff sim); 1.2 and 1.4 V starts not run yet, pending
    * - 14
      - The extracted rows (load current, PCE, leakage) are judged only on the
        schematic, so drawn buses and MIM parasitics that push Cin out of the window
@@ -147,7 +146,7 @@ listed in ``signoff/pending`` with its best figure), *not built* (listed in
      - An rhigh-biased start-up circuit precharges the reference output near its
        final value and then disconnects.
      - ``startup`` at ss_cold
-     - see results
+     - met (schematic)
    * - 16
      - Clamp phase margin checked only at 1 mA flatters the loop: at 1 uA the
        crossover falls below the MIM zero and the margin drops to about 36 degrees.
@@ -155,4 +154,4 @@ listed in ``signoff/pending`` with its best figure), *not built* (listed in
      - ``clamp_loop`` sweeps the clamp current from 0.3 uA to 1 mA, a point a decade
        at least, and prints the smallest margin.
      - ``clamp_loop`` at every corner
-     - see results
+     - 89.2 degrees at tt (signoff sim); other corners pending

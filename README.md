@@ -21,7 +21,41 @@ switch so that a 10 MHz square wave can power the macro without RF.
 
 ## Results
 
-RESULTS_TABLE
+All figures are ngspice simulations of the schematic (with junction areas and
+estimated wire loads); nothing is extracted or modelled yet. "CI" is the sign-off run
+of `.ci/run` (`signoff run signoff/sucrect.toml`); "sim" is `signoff sim` of one
+bench at one corner on the same sources. Worst values over the corners named.
+
+| row | limit | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|---|
+| load current, -18 dBm, 1.0 V (`harvest_m18.iload_ua`) | >= 1.0 uA | 3.46 | 2.75 | not run | sim |
+| PCE, -15 dBm, 0.6 V (`harvest_m15.pce_pct`) | >= 12 % | 14.3 | 12.8 | not run | CI (tt), sim |
+| PCE stretch (`harvest_m15.pce_pct`) | >= 25 %, tt | 14.3 (unmet) | | | CI |
+| test power-up (`testmode.t_pg_us`) | <= 50 us | 39.3 | 33.0 | no PG in 55 us (store at 0.49 V) | CI |
+| test sequence (`testmode.sequence_ok`) | 1 | 1 | 1 | 0 | CI |
+| burst power-up, transistors (`burst.t_pg_us`) | <= 20 us, tt | 8.39 (PG at 1.20 V) | | | CI |
+| rising threshold after trim, 16 samples (`trim.vth_rise_v`) | 0.95 to 1.05 V | 0.988 to 1.013 | 0.982 to 1.004 | 1.003 to 1.022 | CI |
+| hysteresis, 16 samples (`trim.hysteresis_mv`) | 80 to 130 mV | 103.5 to 106.3 | 110.4 to 112.5 | 99.8 to 101.9 | CI |
+| untrimmed threshold, mid code (stretch) | 0.95 to 1.05 V | 0.986 to 1.024 | 0.939 to 0.978 | 1.014 to 1.051 | CI |
+| monitor quiescent, 1.0 V (`quiescent.iq_na`) | <= 200 nA, tt | 82.8 | | | CI |
+| clamp, 0 dBm from 0 V (`clamp.vout_max_v`) | <= 1.5 V | 1.434 | not run | not run | sim |
+| clamp, 0 dBm from a store settled at 1.0 V (`clamp_charged`, 1.2 and 1.4 V not run yet) | <= 1.5 V | 1.400 | 1.433 | 1.353 | sim |
+| RF-off leakage, 1.2 V (`leakage.ileak_na`) | <= 100 nA, ff_hot | | | 52.8 | CI |
+| clamp phase margin, 0.3 uA to 1 mA (`clamp_loop.phase_margin_deg`) | >= 45 deg | 89.2 | not run | not run | sim |
+| start-up (`startup.settled`, `startup.pg_early_v`) | 1, <= 0.1 V | 1, 5.9 mV | 1, 5.7 mV | 1, 11.7 mV | sim |
+| load switch (`load_switch.ron_ohm`, `ioff_na` at 1.2 V, `t_close_us`) | <= 1 kohm, 50 nA, 0.1 us | 516, 0.18, 0.011 | 610, 0.003, 0.014 | 418, 8.96, 0.0085 | sim |
+
+Rows not built yet (the real-number model, the sequencer's logic benches and
+flow, the drawn and extracted rectifier) stand in `signoff/pending`.
+The CI run of this version's benches took 2,497 s (42 minutes) on 8 cores, over its
+30-minute aim. The longest bench is `testmode` at ff_hot, which ran its full 55 us
+in about 36 minutes of CPU (about 38 s a simulated microsecond with the sequencer's
+484 transistors), over the planned 15 minutes a run; `burst` took about 16 minutes.
+Six locked rows (load current, -15 dBm PCE, clamp, clamp phase margin, start-up)
+set the tester supply at every corner without a reason for benches that have no
+tester supply, so signoff stops before their decks; they stand in `signoff/pending`
+with the figures of `signoff sim` until the lock gives them a reason.
+
 
 ## Set-up
 
