@@ -5,11 +5,20 @@ SIGNOFF ?= signoff
 JOBS ?= 4
 export TMPDIR ?= /tmp
 
-.PHONY: all test burst signoff pending sweep-stages clean
+.PHONY: all test burst signoff pending sweep-stages layout layout-png clean
 
-all: build/test_sequencer.sp
+all: build/test_sequencer.sp layout
 
 include mk/sequencer.mk
+
+# drawn rectifier: the kit's PCells need KLayout's path to the kit
+layout:
+	@mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/rectifier.py
+
+# picture of the drawn rectifier for the documentation
+layout-png: layout
+	klayout -zz -r layout/snapshot.py -rd gds=build/layout/rectifier.gds -rd png=doc/rectifier_layout.png
 
 # tests of the project's own scripts and logic
 test: all test-rtl test-gates

@@ -40,13 +40,4 @@ XMDB B B GB OUT sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * 0.15/4 um: picoamps, far below the aux diode's pumping; empties Caux after RF stops
 XMLA GA B B OUT sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMLB GB A A OUT sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-
-* wire loads, estimated
-XWA A VSS cparasitic c=2f
-XWB B VSS cparasitic c=2f
-XWGA GA VSS cparasitic c=1f
-XWGB GB VSS cparasitic c=1f
-* RF bus piece and MIM bottom plate
-XWRP RFP VSS cparasitic c=4f
-XWRN RFN VSS cparasitic c=4f
 .ends cpr_stage

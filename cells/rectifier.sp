@@ -9,15 +9,13 @@ XS4 S3 S4 RFP RFN VSS cpr_stage
 XS5 S4 S5 RFP RFN VSS cpr_stage
 XS6 S5 VSTORE RFP RFN VSS cpr_stage
 
-* stage hold capacitors
+* stage hold capacitors, top plate on VSS
+* The VSS spine joins the top plates; the bottom plate's substrate capacitance then sits
+* on the stage output, in parallel with the capacitor.
 * 10 x 10 um, 150 fF: about 30 mV of ripple at 4.4 fC a cycle (4 uA)
-XH1 S1 VSS cap_cmim w=10u l=10u
-XH2 S2 VSS cap_cmim w=10u l=10u
-XH3 S3 VSS cap_cmim w=10u l=10u
-XH4 S4 VSS cap_cmim w=10u l=10u
-XH5 S5 VSS cap_cmim w=10u l=10u
-
-* RF bus runs, estimated
-XWP RFP VSS cparasitic c=6f
-XWN RFN VSS cparasitic c=6f
+XH1 VSS S1 cap_cmim w=10u l=10u
+XH2 VSS S2 cap_cmim w=10u l=10u
+XH3 VSS S3 cap_cmim w=10u l=10u
+XH4 VSS S4 cap_cmim w=10u l=10u
+XH5 VSS S5 cap_cmim w=10u l=10u
 .ends rectifier

@@ -167,3 +167,47 @@ ss_cold (33.0 us) but not at ff_hot, where the store reached only 0.49 V in 55 u
 about 3 uA of the drive's 3.6 uA is drawn from a half-charged store there. The
 cause is not found yet; the first suspect is the clamp's first cut at low store
 voltage. The row stands in ``signoff/pending``.
+
+Drawn rectifier lost two thirds of its efficiency
+-------------------------------------------------
+
+The first drawing of the rectifier placed the devices in one row under a channel of
+Metal3 tracks, with the capacitors above it, the A and B tracks side by side across the
+whole stage, and the pump capacitors turned over so that their top plates sat on the RF
+buses. It passed DRC and LVS, but rectifier_m15 on the extraction read 4.4 % at tt and
+2.3 % at ss_cold (signoff sim, extracted). Magic found about 18 fF on each pump node
+(6.3 fF between A and B, 5.9 fF to VSS, 2.6 fF to the stage output) against the 2 fF
+estimate. Each pump node reaches its pin through 216 fF, so its wiring detunes the board
+match as much as capacitance on the pins themselves, and turning the pump capacitor over
+only moves its bottom plate's 2.7 fF from the pin to the node. The pumps went back to the
+bottom plate on the bus, and each half now keeps its own node local: its PMOS switch,
+auxiliary diode, the leaker gated by that node and the Caux whose bottom plate it is. The
+NMOS pair crosses its gates on two short jumpers, so only the two switch gate nets cross
+the stage.
+
+Extracted devices read 2 % below the schematic
+----------------------------------------------
+
+With every extracted capacitance removed, the drawn devices gave 13.65 % at tt against
+15.64 % for the schematic without wire estimates (rectifier_m15, hand runs). The
+extraction instantiates the kit's MOS with ``pre_layout=0``, which drops the overlap and
+fringe charge that the layout is to supply; setting it back to 1 on the devices alone
+recovered 15.65 %. Small extra capacitance on A and B raised the figure from there (3 fF
+between A and B in every stage gave 15.8 %, 10 fF gave 11.4 %), so the board match leaves
+the drawn wiring a budget of a few femtofarads a node, not the tens that the first drawing
+had.
+
+Second drawing still short at ss_cold
+-------------------------------------
+
+With the nodes local but the devices still below a channel of tracks, rectifier_m15 read
+11.3 % at tt and 9.7 % at ss_cold (signoff sim, extracted). Removing the extracted
+capacitance of one kind at a time from that netlist located the loss: the pump nodes'
+wiring cost 4.5 points, the pins' capacitance to VSS 2.8 and the gate nodes' 1.5 (hand
+runs at tt). The devices now sit under the capacitors (each n-well under the Caux whose
+bottom plate is that half's node, the NMOS pair under the hold capacitor), which removed
+the channel and brought the stage pitch from 22.2 to 13.8 um. The RF bus runs on a ledge
+of the pump's bottom plate, the hold plate stands 1.6 um from the Caux plates, and the
+leaker stands apart from the diode so that the two gate nets' risers do not couple. The
+extracted rectifier now gives 14.0 % at tt, 12.8 % at ss_cold and 14.4 % at ff_hot
+(signoff run signoff/rectifier.toml).
