@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 
 .PHONY: all test burst signoff pending sweep-stages clean
 
-all: build/test_sequencer.sp
+all: build/test_sequencer.sp build/test_sequencer.vvp
 
 include mk/sequencer.mk
 

@@ -1,12 +1,13 @@
-* testmode: 10 MHz test drive into the whole macro, sequencer as kit cells
+* testmode: 10 MHz test drive into the whole macro, sequencer as its RTL
+* The kit-cell netlist of the sequencer runs in benches/sequencer_cells.sp; here its
+* RTL acts through d_cosim behind kit buffers on VDDT, which keeps the run short.
 .include cells/rectifier.sp
 .include cells/monitor.sp
 .include cells/sucrect_core.sp
 .include cells/sucrect.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include build/test_sequencer.sp
-* trtol=1: at the default, gear lets a kit flop's latch settle wrong on a step
-.option trtol=1
+.include cells/test_sequencer_cosim.sp
+* default trtol: the kit flops that need trtol=1 run only in sequencer_cells
 
 XDUT RFP RFN TDRV VSTORE VLOAD PG TRIM0 TRIM1 TRIM2 VDDT TCK TMS TDI TRST_N PGT 0 sucrect
 

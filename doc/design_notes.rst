@@ -166,4 +166,80 @@ In the CI run the test drive raised power-good within 50 us at tt (39.3 us) and
 ss_cold (33.0 us) but not at ff_hot, where the store reached only 0.49 V in 55 us:
 about 3 uA of the drive's 3.6 uA is drawn from a half-charged store there. The
 cause is not found yet; the first suspect is the clamp's first cut at low store
-voltage. The row stands in ``signoff/pending``.
+voltage. The row stands in ``signoff/pending``. With the sequencer as its RTL the
+run ends the same way (0.487 V at 55 us, signoff sim).
+
+Test-mode run time
+------------------
+
+The testmode bench, which runs the whole macro with the sequencer as 484 kit
+transistors, took 1,797 s (tt), 1,561 s (ss_cold) and 2,385 s (ff_hot) of CPU in
+the CI run, against 15 minutes a run. The 10 MHz drive's 1 ns edges set about
+2,800 time points a simulated microsecond, and at each point the sequencer's
+transistors cost twice as much as the analog core (14 ms a point with them, 4.6 ms
+with the RTL in their place, at tt). A coarser step limit or looser trtol would not have been enough,
+and trtol = 1 is needed by the kit flops.
+
+In testmode the sequencer now acts as its RTL (``rtl/test_sequencer.sv``, compiled
+by ``make all``) in Icarus through ngspice's d_cosim, with kit buffers on VDDT at
+each of its pins (``cells/test_sequencer_cosim.sp``). The switch enable is therefore
+still driven by a kit cell on the tester supply and falls with VDDT. The kit-cell
+netlist of the whole sequencer runs in a bench of its own,
+``benches/sequencer_cells.sp``, through test entry and switch opening at every
+corner, with PG at 0.95 V through 5 kohm and the test switch as its load. We chose
+Icarus over Verilator because the RTL's ports go straight to d_cosim without a
+generated wrapper.
+
+The two views agree at tt: power-good 39.347 us after the switch closed with the kit
+cells (trtol = 1) and 39.345 us with the RTL (default trtol), with the switch
+closing 1.1 ns later behind the extra buffer and bridge. The CPU times below are
+ngspice's on one core of the development machine, from signoff sim (the kit-cell
+run is the same generated deck run by hand):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Simulated
+     - CPU
+     - CPU a microsecond
+   * - testmode, kit cells, tt
+     - 44.1 us
+     - 1,706 s
+     - 38.7 s
+   * - testmode, RTL, tt
+     - 44.1 us
+     - 564 s
+     - 12.8 s
+   * - testmode, RTL, ss_cold
+     - 37.8 us
+     - 537 s
+     - 14.2 s
+   * - testmode, RTL, ff_hot (no PG, stopped at 55 us)
+     - 55.0 us
+     - 751 s
+     - 13.7 s
+   * - sequencer_cells, tt, ss_cold, ff_hot
+     - 5.6 us
+     - 145 s, 130 s, 115 s
+     - 20 to 26 s
+
+A repeat of the tt testmode run took 700 s with the machine more heavily loaded, so
+these times vary by about 20 %, and ff_hot, which runs its full 55 us until the
+store's stall there is mended, has the least margin to 15 minutes.
+
+Test-switch off loss and the pins' common mode
+----------------------------------------------
+
+The first test-switch bench started its RF runs with uic and only the stage outputs
+set. The pump capacitors charged in the first cycles and lifted the RF pins' common
+mode by about 0.4 V, which the board's 10 Mohm common-mode path releases only over
+thousands of cycles. The p-well (NEG) followed the pins' lowest level to about
+0.2 V above VSS, so the NMOS of each transmission gate, whose gate is held at NEG,
+conducted into TDRV at 0 V: 0.57 % of the available power at -18 dBm and tt,
+against 0.10 % from the operating point (signoff sim, schematic). At ss_cold the
+same start stopped ngspice ("timestep too small") from -5 dBm up. The bench now
+starts from the operating point, which ngspice reaches only through its transient
+fallback and only with VDDT driven straight from its source, and the wells then
+start below and above the pins. The switch's off loss rises steeply with the pins'
+common mode, so a board that biases the pins above VSS would raise it.

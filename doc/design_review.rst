@@ -107,7 +107,8 @@ listed in ``signoff/pending`` with its best figure), *not built* (listed in
        sequencer cells left out of RF decks; no step forced below a fortieth of a
        cycle.
      - ``burst`` at tt; run times in the README
-     - met at tt (schematic); the testmode run takes longer than planned (README)
+     - met at tt (schematic); testmode, with the sequencer as RTL, runs 537 to
+       751 s a corner (README)
    * - 11
      - 100 ohm of lv PMOS leaks 57 to 68 nA at ff, 70 C against 50 nA.
      - minor

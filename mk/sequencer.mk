@@ -13,6 +13,11 @@ build/test_sequencer.json build/test_sequencer_gates.v &: $(SEQUENCER_SOURCES)
 build/test_sequencer.sp: build/test_sequencer.json scripts/sequencer_to_spice.py
 	python3 scripts/sequencer_to_spice.py build/test_sequencer.json $(SEQUENCER_LIB_SPICE) $@
 
+# RTL for ngspice's d_cosim (Icarus through ivlng); the testmode bench runs it
+build/test_sequencer.vvp: rtl/test_sequencer.sv
+	@mkdir -p build
+	iverilog -g2012 -Wall -o $@ $<
+
 # Icarus prints "sorry" for the kit models' edge-sensitive ifnone paths, which it ignores, so the
 # compile log goes to a file.
 test-rtl: tests/test_sequencer_tb.sv rtl/test_sequencer.sv

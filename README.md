@@ -31,8 +31,9 @@ bench at one corner on the same sources. Worst values over the corners named.
 | load current, -18 dBm, 1.0 V (`harvest_m18.iload_ua`) | >= 1.0 uA | 3.46 | 2.75 | not run | sim |
 | PCE, -15 dBm, 0.6 V (`harvest_m15.pce_pct`) | >= 12 % | 14.3 | 12.8 | not run | CI (tt), sim |
 | PCE stretch (`harvest_m15.pce_pct`) | >= 25 %, tt | 14.3 (unmet) | | | CI |
-| test power-up (`testmode.t_pg_us`) | <= 50 us | 39.3 | 33.0 | no PG in 55 us (store at 0.49 V) | CI |
-| test sequence (`testmode.sequence_ok`) | 1 | 1 | 1 | 0 | CI |
+| test power-up, sequencer as RTL (`testmode.t_pg_us`) | <= 50 us | 39.35 | 33.04 | no PG in 55 us (store at 0.49 V) | sim |
+| test sequence (`testmode.sequence_ok`) | 1 | 1 | 1 | 0 | sim |
+| sequencer on kit cells (`sequencer_cells.sequence_ok`, `open_cycles`) | 1, 2 to 5 TCK cycles | 1, 3.37 | 1, 3.37 | 1, 3.36 | sim |
 | burst power-up, transistors (`burst.t_pg_us`) | <= 20 us, tt | 8.39 (PG at 1.20 V) | | | CI |
 | rising threshold after trim, 16 samples (`trim.vth_rise_v`) | 0.95 to 1.05 V | 0.988 to 1.013 | 0.982 to 1.004 | 1.003 to 1.022 | CI |
 | hysteresis, 16 samples (`trim.hysteresis_mv`) | 80 to 130 mV | 103.5 to 106.3 | 110.4 to 112.5 | 99.8 to 101.9 | CI |
@@ -44,13 +45,20 @@ bench at one corner on the same sources. Worst values over the corners named.
 | clamp phase margin, 0.3 uA to 1 mA (`clamp_loop.phase_margin_deg`) | >= 45 deg | 89.2 | not run | not run | sim |
 | start-up (`startup.settled`, `startup.pg_early_v`) | 1, <= 0.1 V | 1, 5.9 mV | 1, 5.7 mV | 1, 11.7 mV | sim |
 | load switch (`load_switch.ron_ohm`, `ioff_na` at 1.2 V, `t_close_us`) | <= 1 kohm, 50 nA, 0.1 us | 516, 0.18, 0.011 | 610, 0.003, 0.014 | 418, 8.96, 0.0085 | sim |
+| test switch off loss, VDDT 0 V, EN low, high or floating, -18 dBm (`test_switch.loss_m18_pct`) | <= 2 % | 0.101 | 0.064 | 0.282 | sim |
+| test switch off loss, -10 and 0 dBm, store 1.45 V (`test_switch.loss_high_pct`) | <= 2 % | 0.196 | 0.125 | 0.401 | sim |
+| test switch capacitance a pin, VDDT 0 V (`test_switch.cpin_ff`) | <= 10 fF | 8.18 | 8.41 | 7.99 | sim |
+| test-mode swing on the pins (`test_switch.swing_pct`) | >= 90 % | 99.95 | 99.94 | 99.98 | sim |
 
 Rows not built yet (the real-number model, the sequencer's logic benches and
 flow, the drawn and extracted rectifier) stand in `signoff/pending`.
-The CI run of this version's benches took 2,497 s (42 minutes) on 8 cores, over its
-30-minute aim. The longest bench is `testmode` at ff_hot, which ran its full 55 us
-in about 36 minutes of CPU (about 38 s a simulated microsecond with the sequencer's
-484 transistors), over the planned 15 minutes a run; `burst` took about 16 minutes.
+The CI run of the previous version's benches took 2,497 s (42 minutes) on 8 cores,
+over its 30-minute aim; its longest bench was `testmode` at ff_hot, 36 minutes of
+CPU with the sequencer's 484 kit transistors (about 38 s a simulated microsecond).
+`testmode` now runs the sequencer's RTL through ngspice's d_cosim behind kit buffers
+on VDDT (537 to 751 s a corner, 12.8 to 14.2 s a simulated microsecond, signoff sim),
+and `sequencer_cells` runs the kit-cell netlist through test entry and switch
+opening at every corner (about 2 minutes each). `burst` took about 16 minutes.
 Six locked rows (load current, -15 dBm PCE, clamp, clamp phase margin, start-up)
 set the tester supply at every corner without a reason for benches that have no
 tester supply, so signoff stops before their decks; they stand in `signoff/pending`
@@ -59,7 +67,9 @@ with the figures of `signoff sim` until the lock gives them a reason.
 
 ## Set-up
 
-The project needs the machine's ngspice 45, Yosys with read_slang, Icarus Verilog,
+The project needs the machine's ngspice 45 with its d_cosim shim for Icarus
+(`ivlng.so`, `ivlng.vpi` and `libvvp.so` under ngspice's `lib/ngspice`), Yosys with
+read_slang, Icarus Verilog,
 the IHP SG13G2 kit under `PDK_ROOT` and the sign-off command `signoff`, which is a
 tool that the project uses and does not contain. Python 3 with pytest runs the
 project's own tests. `bash .ci/run` installs what is missing from the registries,
@@ -113,7 +123,7 @@ Seven or more stages gain little test-mode current and lose efficiency.
 
 | folder | content |
 |---|---|
-| `cells/` | one subcircuit a file: `cpr_stage`, `rectifier`, `reference`, `divider`, `comparator`, `monitor`, `clamp`, `load_switch`, `test_switch`, `sucrect_core`, `sucrect` |
+| `cells/` | one subcircuit a file: `cpr_stage`, `rectifier`, `reference`, `divider`, `comparator`, `monitor`, `clamp`, `load_switch`, `test_switch`, `sucrect_core`, `sucrect`, and `test_sequencer_cosim` (the sequencer's RTL view for d_cosim) |
 | `rtl/` | `test_sequencer.sv` |
 | `benches/` | plain ngspice decks, the board (`board.inc`) and the measurement scripts run by signoff |
 | `scripts/` | board match, stage sweep, sequencer mapping |
