@@ -7,7 +7,7 @@ export TMPDIR ?= /tmp
 
 .PHONY: all test burst signoff pending sweep-stages layout layout-png clean
 
-all: build/test_sequencer.sp layout
+all: build/test_sequencer.sp build/test_sequencer.vvp layout
 
 include mk/sequencer.mk
 
