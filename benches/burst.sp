@@ -3,6 +3,7 @@
 .include cells/monitor.sp
 .include cells/sucrect_core.sp
 .include benches/board.inc
+.option method=trap
 
 * antenna and board match, carrier from t = 0
 XB RFP RFN board pav_dbm=-10

@@ -1,43 +1,92 @@
-* clamp_charged: 0 dBm burst into the whole macro with the store already charged
-* The store settles at 1.0, 1.2 and 1.4 V with RF off (operating point), then the
-* carrier starts at t = 0; the highest VSTORE over the three runs is the figure.
+* clamp_charged: 0 dBm into the whole macro with the store settled at 1.0, 1.2 and 1.4 V, RF off
+* Each start holds the store at V0 through a bench switch for the operating point, which is the
+* macro settled with RF off; at t = 0 the switch opens and the carrier starts. The figure is the
+* highest store voltage over the three starts.
 .include cells/rectifier.sp
 .include cells/monitor.sp
 .include cells/sucrect_core.sp
 .include benches/board.inc
+.option method=trap
 
-.param vstart=1.0
+.param v0=1.0
+
+* antenna and board match, carrier from t = 0
 XB RFP RFN board pav_dbm=0
+
+* macro with the tester absent
 XDUT RFP RFN TDRV VSTORE VLOAD PG TRIM0 TRIM1 TRIM2 VDDT SWEN 0 sucrect_core
 VDDT VDDT 0 0
 RTDRV TDRV 0 1
-* unpowered sequencer: enable held low at the switch driver
 RSWEN SWEN 0 1
+
+* trim straps, mid code
 RT2 TRIM2 VSTORE 1
 RT1 TRIM1 0 1
 RT0 TRIM0 0 1
 
-* board store, settled at vstart; the microcontroller
+* board store and the microcontroller behind the load switch
 CST VSTORE 0 100p
 RLD VLOAD 0 1meg
 CLD VLOAD 0 5p
-.ic v(VSTORE)={vstart}
+
+* bench source holding the store at V0 until t = 0, then released
+VHOLD HS 0 {v0}
+SHOLD HS VSTORE HC 0 swhold
+VHC HC 0 pwl(0 1 1n 0)
+.model swhold sw vt=0.5 vh=0.1 ron=10 roff=1e12
+
+* stage outputs near their RF-off levels; the clamp's slope nodes at rest
+.nodeset v(xdut.xrect.s1)={v0/6} v(xdut.xrect.s2)={v0/3} v(xdut.xrect.s3)={v0/2}
+.nodeset v(xdut.xrect.s4)={2*v0/3} v(xdut.xrect.s5)={5*v0/6}
+.nodeset v(xdut.xclamp.x)=0 v(xdut.xclamp.tb)=0
 
 .control
 set num_threads=1
 save v(VSTORE)
-let worst = 0
-foreach start 1.0 1.2 1.4
-  alterparam vstart = $start
+let vout_max_v = -1
+foreach vstart 1.0 1.2 1.4
+  alterparam v0 = $vstart
   reset
-  tran 27.32p 3u 0 27.32p
-  meas tran vmax max v(VSTORE) > /dev/null
-  echo "clamp_charged: from $start V the store peaks at $&vmax V"
-  if vmax > worst
-    let worst = vmax
+  * the store crosses 1.45 V within 0.7 us from 1.0 V if nothing acts; pieces of 0.1 us from 0.2 us
+  stop when time > 0.2u
+  tran 27.32p 4u 0 27.32p
+  let vinit = v(VSTORE)[0]
+  let vs0 = $vstart
+  if abs(vinit - vs0) gt 0.01
+    echo the store did not start at $vstart V
+    quit 1
+  end
+  let done = 0
+  while done eq 0
+    let tend = time[length(time)-1]
+    if tend gt 3.9u
+      echo from $vstart V the store had not peaked and fallen by 4 us
+      quit 1
+    end
+    let vmx = -1
+    let vrecent = -1
+    let vnow = v(VSTORE)[length(time)-1]
+    meas tran vmx max v(VSTORE) > /dev/null
+    let t0 = tend - 0.3u
+    meas tran vrecent max v(VSTORE) from=$&t0 to=$&tend > /dev/null
+    if (vmx lt 0) or (vrecent lt 0)
+      echo a measure failed
+      quit 1
+    end
+    if (tend gt 0.35u) and (vrecent lt vmx - 1e-4) and (vnow lt vmx - 2e-3)
+      let done = 1
+    else
+      let tnext = tend + 0.1u
+      delete all
+      stop when time > $&tnext
+      resume
+    end
+  end
+  echo store from $vstart V: highest $&vmx V, $&vnow V at $&tend s
+  if vmx gt vout_max_v
+    let vout_max_v = vmx
   end
 end
-let vout_max_v = worst
-print vout_max_v
+echo "vout_max_v = $&vout_max_v"
 .endc
 .end

@@ -3,6 +3,7 @@
 .include cells/monitor.sp
 .include cells/sucrect_core.sp
 .include benches/board.inc
+.option method=trap
 
 * antenna and board match
 XB RFP RFN board pav_dbm=-15
@@ -31,8 +32,9 @@ CLD VLOAD 0 5p
 .control
 set num_threads=1
 save i(VST)
-* 1,000 RF cycles to settle, 500 to average; step at most a fortieth of a cycle
-tran 27.32p 1.6393u 0 27.32p
+* 1,000 RF cycles to settle, 500 to average; trapezoidal at 80 points a cycle, where halving
+* the step moves the figure by 0.3 % (design notes, time step)
+tran 13.66p 1.6393u 0 13.66p
 meas tran istore avg i(VST) from=1.0929u to=1.6393u > /dev/null
 * 31.62 uW available at -15 dBm
 let pce_pct = 100*0.6*istore/31.623e-6

@@ -6,7 +6,7 @@
 vsrc src 0 pwl(0 0 10u 1.15 100u 1.15 150u 1.0)
 rsrc src vst 100
 cst vst 0 100p
-xmon vst 0 0 vst pg 0 monitor
+xmon vst 0 0 vst pg vref 0 monitor
 cpg pg 0 0.3p
 
 * The kit's OSDI models have no Newton limiting, so a step that jumps a logic edge can run away to

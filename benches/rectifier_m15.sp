@@ -3,6 +3,7 @@
 .include cells/cpr_stage.sp
 .include cells/test_switch.sp
 .include benches/board.inc
+.option method=trap
 
 * antenna and board match
 XB RFP RFN board pav_dbm=-15
@@ -33,7 +34,7 @@ VST VSTORE 0 0.6
 set num_threads=1
 save i(VST)
 * 1,000 RF cycles to settle, 500 to average, as in harvest_m15
-tran 27.32p 1.6393u 0 27.32p
+tran 13.66p 1.6393u 0 13.66p
 let tend = time[length(time) - 1]
 let istore = 1e3
 meas tran istore avg i(VST) from=1.0929u to=1.6393u > /dev/null

@@ -6,7 +6,7 @@
 vsrc src 0 pwl(0 0 20n 0 {20n+tramp} 1.5)
 rsrc src vst 100
 cst vst 0 100p
-xmon vst 0 0 vst pg 0 monitor
+xmon vst 0 0 vst pg vref 0 monitor
 
 * PG load: load-switch driver, sequencer input and pad
 cpg pg 0 0.3p

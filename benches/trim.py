@@ -29,7 +29,7 @@ cst vst 0 100p
 rt0 t0 {strap0} 10
 rt1 t1 {strap1} 10
 rt2 t2 {strap2} 10
-xmon vst t0 t1 t2 pg 0 monitor
+xmon vst t0 t1 t2 pg vref 0 monitor
 cpg pg 0 0.3p
 
 * The kit's OSDI models have no Newton limiting, so a step that jumps a PG edge can run away to NaN,

@@ -1,77 +1,96 @@
-* clamp: active shunt clamp on the store (first cut)
-.subckt clamp VSTORE VSS
-XR1 VSTORE VR VR VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XR2 VR VR RM VSS sg13_hv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XR3 RM RM VSS VSS sg13_hv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XD1 VSS VSS T1 T1 sg13_lv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XD2 T1 T1 T2 T2 sg13_lv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XD3 T2 T2 T3 T3 sg13_lv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XD4 T3 T3 n4 n4 sg13_lv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XD5 n4 n4 n5 n5 sg13_lv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XD6 n5 n5 n6 n6 sg13_lv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XD7 n6 n6 VSTORE VSTORE sg13_lv_pmos w=0.3u l=4u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XCD1 VSTORE T3 cap_cmim w=8.16u l=8.16u
-XCD2 T3 T2 cap_cmim w=16.3u l=16.3u
-XCD3 T2 T1 cap_cmim w=16.3u l=16.3u
-XCD4 T1 VSS cap_cmim w=16.3u l=16.3u
-XA1 AT VSS VSS VSS sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XA2 AB T3 AT VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XA3 AA VR AT VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XA4 AB AB VSTORE VSTORE sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XA5 G AB VSTORE VSTORE sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XA6 AA AA VSTORE VSTORE sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XA7 AN AA VSTORE VSTORE sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XA8 AN AN VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XA9 G AN VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XE1 ET VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XE2 EO T3 ET VSS sg13_lv_nmos w=1.5u l=2u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XE3 EA VR ET VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XE4 EA EA VSTORE VSTORE sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XE5 EO EA VSTORE VSTORE sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XF1 FT VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XF2 FO VR FT VSS sg13_lv_nmos w=1.5u l=2u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XF3 FA T2 FT VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XF4 FA FA VSTORE VSTORE sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XF5 FO FA VSTORE VSTORE sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XCEO VSTORE EO cap_cmim w=2.58u l=2.58u
-XCFO VSTORE FO cap_cmim w=2.58u l=2.58u
-XM1 MA EO VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM2 MB FO MA MA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM3 NE VSS MB MB sg13_lv_pmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XM4 NE NE VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM5 PE NE VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM6 PE PE VSTORE VSTORE sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM7 TD PE VSTORE VSTORE sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM8 PU PE VSTORE VSTORE sg13_lv_pmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XM9 PD PE VSTORE VSTORE sg13_lv_pmos w=1.5u l=0.5u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XP1 TD VSTORE VSTORE VSTORE sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XP2 PU VSTORE VSTORE VSTORE sg13_lv_pmos w=64u l=0.13u as=21.76p ad=21.76p ps=128.7u pd=128.7u
-XP3 PD VSTORE VSTORE VSTORE sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XCT VSTORE TD cap_cmim w=25.8u l=25.8u
-XT1 TD TD VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XT2 TP TD VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XT3 TP TP VSTORE VSTORE sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XT4 CS TP VSTORE VSTORE sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XC1 DA T1 CS CS sg13_hv_pmos w=16u l=0.4u as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XC2 DB T2 CS CS sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XC3 DB DB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC4 DA DA VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC5 DB DA VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XC6 DA DB VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XO1 PU DA VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XO3 PU PU VSTORE VSTORE sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XO4 G PU VSTORE VSTORE sg13_lv_pmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XO5 PD DB VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XO6 PD PD VSTORE VSTORE sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XO7 ND PD VSTORE VSTORE sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XO8 ND ND VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XO9 G ND VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XCK VSTORE K cap_cmim w=5.77u l=5.77u
-XK1 K T2 VSS VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XK2 G K VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XCRL VSTORE FR cap_cmim w=31.6u l=31.6u
-XRL1 FR FR VSS VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XRL2 G VSS FR VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSH VSTORE G VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XCC VSTORE G cap_cmim w=14.1u l=14.1u
+* clamp: active shunt clamp on the store
+* DC knee: T4 (4/13 of the store) meets the monitor's VREF, about 1.33 V at tt, 1.28 V at ss_cold
+* and 1.37 V at ff_hot. The amplifier has two input pairs on one gate node G: a level pair on
+* VREF with picoamp outputs, which holds the DC knee, and a slope pair whose tail is the store's
+* rise current, which moves G within a few hundred nanoseconds. The slope pair compares a
+* thick-oxide NMOS on T8 with a thin-oxide NMOS on T4, so it needs no settled reference.
+.subckt clamp VSTORE VREF VSS
+
+* divider, 13 lv PMOS diodes in their own wells, taps T4 = 4/13 and T8 = 8/13
+* Every diode carries the same current at the same bias, so the taps divide the store exactly.
+* 2/0.5 um: 30 pA (tt) to 4 nA (ff_hot) at 1.2 V, well above the leakage onto the taps
+XD1 VSS VSS T1 T1 sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XD2 T1 T1 T2 T2 sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XD3 T2 T2 T3 T3 sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XD4 T3 T3 T4 T4 sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XD5 T4 T4 T5 T5 sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XD6 T5 T5 T6 T6 sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XD7 T6 T6 T7 T7 sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XD8 T7 T7 T8 T8 sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XD9 T8 T8 T9 T9 sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XD10 T9 T9 T10 T10 sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XD11 T10 T10 T11 T11 sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XD12 T11 T11 T12 T12 sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XD13 T12 T12 VSTORE VSTORE sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 120, 150 and 150 fF in the string's ratio, so the taps follow fast edges
+XCT1 VSTORE T8 cap_cmim w=8.94u l=8.94u
+XCT2 T8 T4 cap_cmim w=10u l=10u
+XCT3 T4 VSS cap_cmim w=10u l=10u
+
+* bias: thick-oxide beta multiplier, I = n*VT*ln(4)/RB
+* 2.2 nA at tt, 1.4 nA at ss_cold, 3.8 nA at ff_hot; thin-oxide devices here leaked more than
+* this at ff_hot
+XMP1 VN VP VSTORE VSTORE sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP2 VP VP VSTORE VSTORE sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN1 VN VN VSS VSS sg13_hv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMN2 VP VN NS VSS sg13_hv_nmos w=32u l=1u as=10.9p ad=10.9p ps=64.7u pd=64.7u
+XRB NS VSS VSS rhigh w=0.5u l=5000u b=0
+* start-up: X follows the store and XMS1 pulls VP down until VN turns XMS2 on
+* 0.3/10 um keeps the start-up kick under 0.1 uA on a 0.3 V/us store ramp
+XMS1 VP X VSS VSS sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMS2 X VN VSS VSS sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* thin-oxide PMOS at V/13 of gate drive: 10 pA or more at every corner, so X has a defined
+* level in DC and the multiplier no zero-current state; XMS2 overrides it by far once VN is up
+XMS3 X T12 VSTORE VSTORE sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XCX VSTORE X cap_cmim w=2u l=2u
+
+* level pair: T4 against VREF
+* tail 1/8 of the multiplier, outputs 1/8 of the pair: about 30 pA on G, so the loop's gain at
+* the knee stays low enough for phase margin at 0.3 uA of shunt current
+XTS CSS VN VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XAS DAS T4 CSS VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XBS DBS VREF CSS VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XPAS DAS DAS VSTORE VSTORE sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XSRS G DAS VSTORE VSTORE sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPBS DBS DBS VSTORE VSTORE sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XPCS NBS DBS VSTORE VSTORE sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XNBS NBS NBS VSS VSS sg13_hv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XSKS G NBS VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* slope bias TB: the rise current through the 80 fF MIM into a thick-oxide diode
+XCS VSTORE TB cap_cmim w=7.3u l=7.3u
+XTD TB TB VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* bleed, 1/8 of the multiplier: empties TB within tens of microseconds once the store stops
+XTBL TB VN VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* standing current into TB while the shunt is idle, so the slope pair wakes within about 0.1 V
+* of store rise from a settled store; cut once the shunt passes about 20 nA, so the slope pair
+* adds no gain at the loop's operating points
+XTPB PB VP VSTORE VSTORE sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XTPS TB IDLE PB VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* idle flag: IDLE falls once a 1/4.7 replica of the shunt out-draws the pull-up
+XFPU IDLE VP VSTORE VSTORE sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XREP IDLE G VSS VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+
+* slope pair: thick-oxide NMOS on T8 against thin-oxide NMOS on T4
+* The threshold difference puts this pair's knee a little above the level pair's at every corner
+* (6/1 against 2/0.5 um sets it), so the two never pull G apart while the shunt is idle. The tail
+* is 4x the slope current and the outputs 8x the pair.
+XTB CSB TB VSS VSS sg13_hv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XAB DAB T8 CSB VSS sg13_hv_nmos w=6u l=1u as=2.04p ad=2.04p ps=12.7u pd=12.7u
+XBB DBB T4 CSB VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPAB DAB DAB VSTORE VSTORE sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSRB G DAB VSTORE VSTORE sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XPBB DBB DBB VSTORE VSTORE sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPCB NBB DBB VSTORE VSTORE sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNBB NBB NBB VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSKB G NBB VSS VSS sg13_hv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+
+* slope hold: sinks the rise current from G while the pairs cannot run (store under 0.7 V)
+XHS G TB VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* fast path, 20 fF: couples the store's rise onto G and gives the loop its zero
+XCC VSTORE G cap_cmim w=3.65u l=3.65u
+* shunt, thick oxide: it cannot conduct while the store is below its threshold, whatever G does,
+* and leaks picoamps; 14/0.45 um sinks 0.7 mA at 1.4 V on the gate (ss_cold)
+XSH VSTORE G VSS VSS sg13_hv_nmos w=14u l=0.45u as=4.76p ad=4.76p ps=28.7u pd=28.7u
 .ends clamp

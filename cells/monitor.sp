@@ -1,5 +1,5 @@
 * monitor: power-good monitor, reference, trimmed divider, comparator, start-up detector and PG driver
-.subckt monitor VSTORE TRIM0 TRIM1 TRIM2 PG VSS
+.subckt monitor VSTORE TRIM0 TRIM1 TRIM2 PG VREF VSS
 
 XREF VSTORE VREF VSS reference
 XDIV VSTORE TAP PG TRIM0 TRIM1 TRIM2 VSS divider

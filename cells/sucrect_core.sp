@@ -27,14 +27,15 @@ XCVDT VDDT VSS cparasitic c=30f
 
 * blocks
 XRECT RFP RFN VSTORE VSS rectifier
-XMON VSTORE TRIM0 TRIM1 TRIM2 PG VSS monitor
-XCLAMP VSTORE VSS clamp
+XMON VSTORE TRIM0 TRIM1 TRIM2 PG VREF VSS monitor
+XCLAMP VSTORE VREF VSS clamp
 XLSW VSTORE VLOAD PG VSS load_switch
 XTSW TDRV RFP RFN SW_EN VDDT VSS test_switch
 
 * routing between blocks, estimated
 XWVST VSTORE VSS cparasitic c=40f
 XWPG PG VSS cparasitic c=15f
+XWVR VREF VSS cparasitic c=5f
 XWRF RFP RFN cparasitic c=3f
 XWEN SW_EN VSS cparasitic c=5f
 .ends sucrect_core
