@@ -167,3 +167,87 @@ ss_cold (33.0 us) but not at ff_hot, where the store reached only 0.49 V in 55 u
 about 3 uA of the drive's 3.6 uA is drawn from a half-charged store there. The
 cause is not found yet; the first suspect is the clamp's first cut at low store
 voltage. The row stands in ``signoff/pending``.
+
+Monitor drew microamps on a slowly rising store
+-----------------------------------------------
+
+On a 30 mV/us store ramp (the test-mode rate) the monitor peaks at 2.50 uA
+(tt), 2.15 uA (ss_cold) and 2.94 uA (ff_hot) below 0.9 V, and draws 0.4 to
+1.4 uA between 0.75 and 1.17 V, against 60 to 300 nA in DC (signoff sim
+store_ramp, schematic, and runs of the monitor with one ammeter on every device
+that draws from the store). Two branches cause it, both logic that switches while
+the store rises slowly:
+
+- The start-up window's inverter chain. T, the RC-delayed store, crosses the
+  first inverter over tens of microseconds, and its short devices conduct
+  through: 0.4 uA at 1.0 V and 1.0 uA at 1.15 V at tt, 0.6 uA at ff_hot. When the
+  window closes at ff_hot (0.66 V on the ramp) the next stages draw 1.5 uA (I4)
+  and 0.6 uA (I2) through.
+- The detector's OK latch. When the detector reports ready (0.75 V at tt,
+  0.68 V at ff_hot), MOKF (0.3/1 um) charges COK in a 2.2 uA spike, and the OKN
+  inverter and the OKP gate, fed by the slowly rising OKH, add 0.1 to 0.4 uA.
+
+The peaks are short, so the charge stays inside the test-mode budget of 20 pC
+for the monitor and leakage over the 40 us (125 pC in all, 105 pC of it for the
+store). From 0 to 1.05 V at 30 mV/us the landed monitor takes 8.0 pC (tt),
+5.5 pC (ss_cold) and 16.3 pC (ff_hot), a mean of 228, 156 and 465 nA (device-
+ammeter runs, schematic, PG loaded with 50 fF). At ff_hot that leaves about 4 pC
+for leakage, so the margin there is thin.
+
+Narrow long devices (0.15 um wide, 10 to 20 um long) in the four window
+inverters, the OKN inverter and MOKF hold each through-current to tens of nA.
+With them the monitor peaked at 0.343 uA (tt), 0.287 uA (ss_cold) and 0.725 uA
+(ff_hot) on the 30 mV/us ramp, and the startup rows (settled = 1, pg_early_v 5
+to 11 mV) and the quiescent row (84.3 nA at tt) still passed (signoff sim,
+schematic). At ff_hot the OKP gate still drew 0.3 uA when it switched. Starving
+that gate too (0.15/20 pull-ups, 0.15/4 pull-downs) brought ff_hot to 0.474 uA,
+but then PG chattered at its rising edge: as PG rises, PGB falls and OKN rises,
+and with the gate's slow pull-ups the two pull-downs overlapped long enough to
+drop OKP, so PG fell and rose again within 10 ns. The trim bench then read the
+first fall as the falling threshold (hysteresis 1.2 mV at tt over 4 samples,
+signoff sim). These sizes are not landed: the gate needs its pull-downs ordered
+(PGB first), not only starved, and the change needs the full trim run.
+
+Monitor draw on 0.15 and 0.3 V/us ramps
+---------------------------------------
+
+On the faster ramps the landed monitor draws 0.85, 1.11 and 0.68 uA (0.15 V/us)
+and 1.52, 1.75 and 1.14 uA (0.3 V/us) at tt, ss_cold and ff_hot (signoff sim
+store_ramp, schematic). The device ammeters give three causes besides the logic
+above:
+
+- Every Mohm of rhigh hung on the store holds about 17 fF to the substrate. The
+  detector's 25 Mohm RD and the replica's 9 Mohm RA sit behind PMOS switches that
+  turn on only once the store passes the PMOS threshold, and then charge the
+  whole line at once: 0.3 to 0.74 uA at 0.3 V/us.
+- The comparator's start-up transistor MS1 pulls VP down while X is high, and the
+  bias overshoots to 0.2 to 0.45 uA.
+- The divider's compensation capacitors and the window's RT and CT draw 0.1 to
+  0.15 uA each at 0.3 V/us, as they must to follow the store.
+
+A redesign was simulated and not landed. It fed the window timer, the replica,
+the detector and the OK delay from mirrors of the comparator's bias instead of
+rhigh lines, put the slow logic on bias-limited supplies, and halved the
+compensation capacitors. It held the draw to 0.10 to 0.37 uA on the 30 mV/us
+and 0.15 V/us ramps and 0.27 to 0.48 uA at 0.3 V/us, but it broke the start-up
+at ss_cold. The comparator's bias there is 4.6 nA, not the 13 nA that the landed
+circuit shows, so the precharge and the OK delay slowed: a window short enough
+for VREF to be within 2% 20 us after a fast ramp at tt was too short at ss_cold
+(startup settled = 0 on the 10 us ramp, VREF 0.345 V of 0.383 V), a weaker
+start-up kick let PG rise to 0.26 V at 0.78 V on a 30 mV/us ramp, and quartering
+the compensation moved PG on a 0.15 V/us ramp at tt from 1.29 to 1.38 V.
+Logic that shared one bias-limited supply also stuck half-way (OKN and OKP at
+0.35 to 0.5 V, PG never high in the quiescent bench), because a gate whose input
+came from the same supply drained it; each gate needs a supply of its own.
+
+Comparator start-up stays on at ss_cold
+---------------------------------------
+
+At ss_cold the comparator's start-up node X does not discharge: it sits at about
+0.27 V while the store rises from 0.6 to 1.2 V at 30 mV/us, MS1 keeps pulling VP
+down, and the bias runs at 13 nA instead of the 4.6 nA that the beta multiplier
+sets (device-ammeter runs at 0.9 to 1.0 V; the redesign above, in which X
+discharges, gave 4.6 nA). MS2 (0.3/0.5 um, gate VN) conducts almost nothing at
+VN of about 0.22 V, so X holds. The monitor meets its rows in this state, and its
+start-up timing at ss_cold depends on it, so it is recorded here and left as it
+is.

@@ -44,6 +44,9 @@ bench at one corner on the same sources. Worst values over the corners named.
 | clamp phase margin, 0.3 uA to 1 mA (`clamp_loop.phase_margin_deg`) | >= 45 deg | 89.2 | not run | not run | sim |
 | start-up (`startup.settled`, `startup.pg_early_v`) | 1, <= 0.1 V | 1, 5.9 mV | 1, 5.7 mV | 1, 11.7 mV | sim |
 | load switch (`load_switch.ron_ohm`, `ioff_na` at 1.2 V, `t_close_us`) | <= 1 kohm, 50 nA, 0.1 us | 516, 0.18, 0.011 | 610, 0.003, 0.014 | 418, 8.96, 0.0085 | sim |
+| monitor draw below 0.9 V, store ramps of 30 mV/us, 0.15 and 0.3 V/us (`store_ramp.monitor_ua`) | <= 0.5 uA | 2.50 | 2.15 | 2.94 | sim |
+| clamp draw below 0.9 V, same ramps (`store_ramp.clamp_ua`) | <= 0.5 uA | 16.4 | 1.92 | 21.6 | sim |
+| load switch draw below 0.9 V, same ramps (`store_ramp.load_switch_ua`) | <= 0.5 uA | 0.0050 | 0.0082 | 0.0096 | sim |
 
 Rows not built yet (the real-number model, the sequencer's logic benches and
 flow, the drawn and extracted rectifier) stand in `signoff/pending`.
