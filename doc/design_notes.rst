@@ -251,3 +251,158 @@ discharges, gave 4.6 nA). MS2 (0.3/0.5 um, gate VN) conducts almost nothing at
 VN of about 0.22 V, so X holds. The monitor meets its rows in this state, and its
 start-up timing at ss_cold depends on it, so it is recorded here and left as it
 is.
+
+Monitor ramp draw under 0.5 uA
+------------------------------
+
+The monitor now draws at most 0.32 uA (tt), 0.37 uA (ss_cold) and 0.47 uA
+(ff_hot) below 0.9 V on the three store ramps. Every node that can switch while
+the store is below 0.9 V is pulled up through a bounded current, and no resistor
+is switched onto the store:
+
+- The comparator's bias drives a PMOS diode (BP). The window gates, the replica,
+  the detector and OKP each take one or four bias currents from it. A mirror's
+  gate follows the store, so its channel does not charge on the ramp.
+- The detector's 18 Mohm source and the replica's 9 Mohm source are bias
+  currents (MDM, SL). The detector runs whatever PG does (16 nA at tt).
+- The start-up window's RC (15 Mohm, 1.9 pF) is a half-size copy of M1 at zero
+  Vgs charging 24 fF, so the window tracks the core's own speed: 26 us after a
+  1 us ramp at ss_cold, under 1 us at tt, never at ff_hot. The replica is a
+  quarter of its former size and B lies within 1% of the core at ss_cold.
+- OKH charges from four times DY's current, so the ready delay cannot start on
+  an unbiased detector and draws a few nA instead of a 2.2 uA spike. OK stays
+  set across the PG edges, so OKP has no race there.
+- The comparator's beta multiplier has a ratio of 2 and an RB a third as long,
+  its start-up is the share of the store slope that a 6 fF MIM feeds into VN,
+  and thick-oxide devices limit its second stage and output.
+
+The figures in the table are schematic, from ``signoff sim`` on this version and,
+in the row marked before, on the previous one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``store_ramp.monitor_ua``, 30 mV/us
+     - 0.117
+     - 0.131
+     - 0.252
+   * - ``store_ramp.monitor_ua``, 0.15 V/us
+     - 0.214
+     - 0.276
+     - 0.348
+   * - ``store_ramp.monitor_ua``, 0.3 V/us
+     - 0.316
+     - 0.366
+     - 0.467
+   * - Same, before (30 mV/us, 0.15, 0.3 V/us)
+     - 2.50, 0.85, 1.52
+     - 2.15, 1.11, 1.75
+     - 2.94, 0.68, 1.14
+   * - ``trim.vth_rise_v``, 16 samples
+     - 0.987 to 1.011 V
+     - 0.983 to 1.005 V
+     - 1.008 to 1.029 V
+   * - ``trim.hysteresis_mv``, 16 samples
+     - 101.6 to 108.7 mV
+     - 109.4 to 118.2 mV
+     - 100.0 to 104.7 mV
+   * - ``quiescent.iq_na``
+     - 104.8
+     -
+     -
+   * - ``startup.settled``, ``startup.pg_early_v``
+     - 1, 5.6 mV
+     - 1, 5.6 mV
+     - 1, 11.1 mV
+
+The planted fault (comparator bias resistor at a tenth of its length) raises
+``quiescent.iq_na`` to 532 nA at tt (``signoff sim`` on a patched copy). In all
+170 trim runs PG rises once and falls once. On the 0.3 V/us ramp at ss_cold,
+VREF first comes within 2% of its final value at 3.8 us, with the store at
+1.11 V; before, at 4.8 us and 1.42 V (monitor, load switch and the store-ramp
+source, hand-run ngspice). When PG rises there, the load switch steps the store
+down by 40 mV and VREF moves by 3.5% for about 0.2 us (3.3% before). On the
+30 mV/us ramp the monitor draws at most 0.14, 0.14 and 0.30 uA between 0.9 V
+and the PG edge (0.86, 0.29 and 1.10 uA before) and takes 2.6, 2.9 and 5.5 pC up
+to 1.05 V (9.6, 6.3 and 18.9 pC before; tt, ss_cold, ff_hot, same bench). PG
+rises there 40 mV later than before at tt, because VREF is now the core's own;
+before, the window held VREF at the replica's value, 3% low at tt.
+
+Current limits from long devices on the store
+---------------------------------------------
+
+The first attempt kept the circuit and limited the gates that switch below 0.9 V
+with narrow long PMOS (0.15/50 um, gate at VSS) in their supplies, and moved the
+switches of the rhigh lines to their ground ends. The 30 mV/us ramp came to
+0.28, 0.29 and 0.49 uA (tt, ss_cold, ff_hot), but the 0.3 V/us ramp stayed at
+1.19, 1.35 and 1.13 uA (monitor alone on the store-ramp source, an ammeter on
+every store device, hand-run ngspice). A limiter with its gate at VSS carries an
+inverted channel whose charge grows with the store, about 30 nA each at
+0.3 V/us for eight of them. An rhigh line tied to the store charges its own
+capacitance, 17.5 fF per Mohm at each end in the kit's model, with the ramp:
+0.1 to 0.15 uA each for the window, detector and replica lines. The limits now
+come from a mirror whose gate follows the store, and no rhigh line hangs on the
+store.
+
+Thick-oxide pull-ups dead at a low store
+----------------------------------------
+
+With thick-oxide PMOS as the window's weak pull-ups, the window never opened at
+ss_cold on the 30 mV/us ramp, because those devices conduct only above about
+0.7 V there. VREF, left to the core, was 0.25 V at a 0.9 V store, the detector
+held OK low, and PG had not risen at 1.2 V (same hand-run bench). The window
+gates now take their current from BP, so the window opens as soon as the bias
+runs, at about 0.6 V at ss_cold.
+
+PG at 0.72 V from an unbiased detector
+--------------------------------------
+
+With the ready delay charged from BP, PG rose at a 0.72 V store on the 30 mV/us
+ramp at ss_cold. The detector's DX sat low while its bias was still starting, the
+delay ran, and the comparator's output was high because VREF still lagged. OKH
+now charges from a copy of DY's current, which is zero while the detector has no
+bias, and DX rises before OKH can reach the OKN trip once the bias arrives.
+
+Comparator bias overshoot on fast ramps at ss_cold
+--------------------------------------------------
+
+With the limits mirrored from the comparator's bias, every overshoot of that
+bias showed in all of them: 0.59 to 0.89 uA on the 0.3 V/us ramp at ss_cold
+(same bench). The beta multiplier cannot regulate until the capacitance of RB at
+NS (about 240 fF in the model) has charged, and with a ratio of 8 the loop ran
+away until it had, to 0.35 uA in the comparator alone (the comparator on the
+store-ramp source with its inputs at fixed fractions of the store, hand-run
+ngspice). A thick-oxide kick delayed the start to 0.83 V and peaked at 0.76 uA;
+a capacitor from VP to the store delayed it to 0.8 V (0.89 uA); a capacitor on
+VN and 1 to 4 Mohm in the PMOS sources left 0.23 to 0.48 uA at tt and ss_cold in
+the comparator alone. A ratio of 2 with RB a third as long, started by the slope
+current through a 6 fF MIM into VN, brings the comparator alone to 81 nA at most
+on that ramp at the three corners. X now discharges at every corner, so the
+ss_cold bias is the 6.5 nA that RB sets rather than the 13 nA of the stuck
+start-up noted above.
+
+Ready delay of 7 to 9 us
+------------------------
+
+With OKH charged from twice DY's current onto 13.5 fF, PG rose 9.5 us (tt),
+8.8 us (ss_cold) and 7.7 us (ff_hot) after a 1 us store ramp, against 5.5, 6.6
+and 7.2 us before (hand-run ngspice, monitor with 0.3 pF on PG). Four times DY's
+current onto 6 fF gives 6.3, 6.3 and 3.1 us.
+
+PG rose again after falling at ss_cold
+--------------------------------------
+
+With the detector still switched off while PG was high, one of 48 trim
+samples (ss_cold, sample 4, code 5) showed PG rising again 5.4 us after its
+falling edge, for 0.1 us (``signoff sim trim``). When PG fell, MDX released DX
+and the detector came back on; the charge that MD1 took from VREF moved VREF by
+7 to 13 mV at ss_cold, where the core needs about 75 us to recover, while the
+divider's hysteresis was still settling with a time constant of about 7 us. The
+comparator's overdrive stayed at about 5 mV, COUT rose again, and the ready
+delay let PG follow. The trim bench read the first fall, so its figures were
+not affected. The detector now runs whatever PG does, and DX does not swing at
+the PG edges; in the same sample VREF moves by 0.5 mV and PG falls once.

@@ -34,17 +34,17 @@ bench at one corner on the same sources. Worst values over the corners named.
 | test power-up (`testmode.t_pg_us`) | <= 50 us | 39.3 | 33.0 | no PG in 55 us (store at 0.49 V) | CI |
 | test sequence (`testmode.sequence_ok`) | 1 | 1 | 1 | 0 | CI |
 | burst power-up, transistors (`burst.t_pg_us`) | <= 20 us, tt | 8.39 (PG at 1.20 V) | | | CI |
-| rising threshold after trim, 16 samples (`trim.vth_rise_v`) | 0.95 to 1.05 V | 0.988 to 1.013 | 0.982 to 1.004 | 1.003 to 1.022 | CI |
-| hysteresis, 16 samples (`trim.hysteresis_mv`) | 80 to 130 mV | 103.5 to 106.3 | 110.4 to 112.5 | 99.8 to 101.9 | CI |
-| untrimmed threshold, mid code (stretch) | 0.95 to 1.05 V | 0.986 to 1.024 | 0.939 to 0.978 | 1.014 to 1.051 | CI |
-| monitor quiescent, 1.0 V (`quiescent.iq_na`) | <= 200 nA, tt | 82.8 | | | CI |
+| rising threshold after trim, 16 samples (`trim.vth_rise_v`) | 0.95 to 1.05 V | 0.987 to 1.011 | 0.983 to 1.005 | 1.008 to 1.029 | sim |
+| hysteresis, 16 samples (`trim.hysteresis_mv`) | 80 to 130 mV | 101.6 to 108.7 | 109.4 to 118.2 | 100.0 to 104.7 | sim |
+| untrimmed threshold, mid code (stretch) | 0.95 to 1.05 V | 0.978 to 1.027 | 0.930 to 0.979 | 1.008 to 1.057 | sim |
+| monitor quiescent, 1.0 V (`quiescent.iq_na`) | <= 200 nA, tt | 104.8 | | | sim |
 | clamp, 0 dBm from 0 V (`clamp.vout_max_v`) | <= 1.5 V | 1.434 | not run | not run | sim |
 | clamp, 0 dBm from a store settled at 1.0 V (`clamp_charged`, 1.2 and 1.4 V not run yet) | <= 1.5 V | 1.400 | 1.433 | 1.353 | sim |
 | RF-off leakage, 1.2 V (`leakage.ileak_na`) | <= 100 nA, ff_hot | | | 52.8 | CI |
 | clamp phase margin, 0.3 uA to 1 mA (`clamp_loop.phase_margin_deg`) | >= 45 deg | 89.2 | not run | not run | sim |
-| start-up (`startup.settled`, `startup.pg_early_v`) | 1, <= 0.1 V | 1, 5.9 mV | 1, 5.7 mV | 1, 11.7 mV | sim |
+| start-up (`startup.settled`, `startup.pg_early_v`) | 1, <= 0.1 V | 1, 5.6 mV | 1, 5.6 mV | 1, 11.1 mV | sim |
 | load switch (`load_switch.ron_ohm`, `ioff_na` at 1.2 V, `t_close_us`) | <= 1 kohm, 50 nA, 0.1 us | 516, 0.18, 0.011 | 610, 0.003, 0.014 | 418, 8.96, 0.0085 | sim |
-| monitor draw below 0.9 V, store ramps of 30 mV/us, 0.15 and 0.3 V/us (`store_ramp.monitor_ua`) | <= 0.5 uA | 2.50 | 2.15 | 2.94 | sim |
+| monitor draw below 0.9 V, store ramps of 30 mV/us, 0.15 and 0.3 V/us (`store_ramp.monitor_ua`) | <= 0.5 uA | 0.316 | 0.366 | 0.467 | sim |
 | clamp draw below 0.9 V, same ramps (`store_ramp.clamp_ua`) | <= 0.5 uA | 16.4 | 1.92 | 21.6 | sim |
 | load switch draw below 0.9 V, same ramps (`store_ramp.load_switch_ua`) | <= 0.5 uA | 0.0050 | 0.0082 | 0.0096 | sim |
 
