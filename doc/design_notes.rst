@@ -196,6 +196,119 @@ closing 1.1 ns later behind the extra buffer and bridge. The CPU times below are
 ngspice's on one core of the development machine, from signoff sim (the kit-cell
 run is the same generated deck run by hand):
 
+voltage. The row stands in ``signoff/pending``.
+
+Monitor drew microamps on a slowly rising store
+-----------------------------------------------
+
+On a 30 mV/us store ramp (the test-mode rate) the monitor peaks at 2.50 uA
+(tt), 2.15 uA (ss_cold) and 2.94 uA (ff_hot) below 0.9 V, and draws 0.4 to
+1.4 uA between 0.75 and 1.17 V, against 60 to 300 nA in DC (signoff sim
+store_ramp, schematic, and runs of the monitor with one ammeter on every device
+that draws from the store). Two branches cause it, both logic that switches while
+the store rises slowly:
+
+- The start-up window's inverter chain. T, the RC-delayed store, crosses the
+  first inverter over tens of microseconds, and its short devices conduct
+  through: 0.4 uA at 1.0 V and 1.0 uA at 1.15 V at tt, 0.6 uA at ff_hot. When the
+  window closes at ff_hot (0.66 V on the ramp) the next stages draw 1.5 uA (I4)
+  and 0.6 uA (I2) through.
+- The detector's OK latch. When the detector reports ready (0.75 V at tt,
+  0.68 V at ff_hot), MOKF (0.3/1 um) charges COK in a 2.2 uA spike, and the OKN
+  inverter and the OKP gate, fed by the slowly rising OKH, add 0.1 to 0.4 uA.
+
+The peaks are short, so the charge stays inside the test-mode budget of 20 pC
+for the monitor and leakage over the 40 us (125 pC in all, 105 pC of it for the
+store). From 0 to 1.05 V at 30 mV/us the landed monitor takes 8.0 pC (tt),
+5.5 pC (ss_cold) and 16.3 pC (ff_hot), a mean of 228, 156 and 465 nA (device-
+ammeter runs, schematic, PG loaded with 50 fF). At ff_hot that leaves about 4 pC
+for leakage, so the margin there is thin.
+
+Narrow long devices (0.15 um wide, 10 to 20 um long) in the four window
+inverters, the OKN inverter and MOKF hold each through-current to tens of nA.
+With them the monitor peaked at 0.343 uA (tt), 0.287 uA (ss_cold) and 0.725 uA
+(ff_hot) on the 30 mV/us ramp, and the startup rows (settled = 1, pg_early_v 5
+to 11 mV) and the quiescent row (84.3 nA at tt) still passed (signoff sim,
+schematic). At ff_hot the OKP gate still drew 0.3 uA when it switched. Starving
+that gate too (0.15/20 pull-ups, 0.15/4 pull-downs) brought ff_hot to 0.474 uA,
+but then PG chattered at its rising edge: as PG rises, PGB falls and OKN rises,
+and with the gate's slow pull-ups the two pull-downs overlapped long enough to
+drop OKP, so PG fell and rose again within 10 ns. The trim bench then read the
+first fall as the falling threshold (hysteresis 1.2 mV at tt over 4 samples,
+signoff sim). These sizes are not landed: the gate needs its pull-downs ordered
+(PGB first), not only starved, and the change needs the full trim run.
+
+Monitor draw on 0.15 and 0.3 V/us ramps
+---------------------------------------
+
+On the faster ramps the landed monitor draws 0.85, 1.11 and 0.68 uA (0.15 V/us)
+and 1.52, 1.75 and 1.14 uA (0.3 V/us) at tt, ss_cold and ff_hot (signoff sim
+store_ramp, schematic). The device ammeters give three causes besides the logic
+above:
+
+- Every Mohm of rhigh hung on the store holds about 17 fF to the substrate. The
+  detector's 25 Mohm RD and the replica's 9 Mohm RA sit behind PMOS switches that
+  turn on only once the store passes the PMOS threshold, and then charge the
+  whole line at once: 0.3 to 0.74 uA at 0.3 V/us.
+- The comparator's start-up transistor MS1 pulls VP down while X is high, and the
+  bias overshoots to 0.2 to 0.45 uA.
+- The divider's compensation capacitors and the window's RT and CT draw 0.1 to
+  0.15 uA each at 0.3 V/us, as they must to follow the store.
+
+A redesign was simulated and not landed. It fed the window timer, the replica,
+the detector and the OK delay from mirrors of the comparator's bias instead of
+rhigh lines, put the slow logic on bias-limited supplies, and halved the
+compensation capacitors. It held the draw to 0.10 to 0.37 uA on the 30 mV/us
+and 0.15 V/us ramps and 0.27 to 0.48 uA at 0.3 V/us, but it broke the start-up
+at ss_cold. The comparator's bias there is 4.6 nA, not the 13 nA that the landed
+circuit shows, so the precharge and the OK delay slowed: a window short enough
+for VREF to be within 2% 20 us after a fast ramp at tt was too short at ss_cold
+(startup settled = 0 on the 10 us ramp, VREF 0.345 V of 0.383 V), a weaker
+start-up kick let PG rise to 0.26 V at 0.78 V on a 30 mV/us ramp, and quartering
+the compensation moved PG on a 0.15 V/us ramp at tt from 1.29 to 1.38 V.
+Logic that shared one bias-limited supply also stuck half-way (OKN and OKP at
+0.35 to 0.5 V, PG never high in the quiescent bench), because a gate whose input
+came from the same supply drained it; each gate needs a supply of its own.
+
+Comparator start-up stays on at ss_cold
+---------------------------------------
+
+At ss_cold the comparator's start-up node X does not discharge: it sits at about
+0.27 V while the store rises from 0.6 to 1.2 V at 30 mV/us, MS1 keeps pulling VP
+down, and the bias runs at 13 nA instead of the 4.6 nA that the beta multiplier
+sets (device-ammeter runs at 0.9 to 1.0 V; the redesign above, in which X
+discharges, gave 4.6 nA). MS2 (0.3/0.5 um, gate VN) conducts almost nothing at
+VN of about 0.22 V, so X holds. The monitor meets its rows in this state, and its
+start-up timing at ss_cold depends on it, so it is recorded here and left as it
+is.
+
+Monitor ramp draw under 0.5 uA
+------------------------------
+
+The monitor now draws at most 0.32 uA (tt), 0.37 uA (ss_cold) and 0.47 uA
+(ff_hot) below 0.9 V on the three store ramps. Every node that can switch while
+the store is below 0.9 V is pulled up through a bounded current, and no resistor
+is switched onto the store:
+
+- The comparator's bias drives a PMOS diode (BP). The window gates, the replica,
+  the detector and OKP each take one or four bias currents from it. A mirror's
+  gate follows the store, so its channel does not charge on the ramp.
+- The detector's 18 Mohm source and the replica's 9 Mohm source are bias
+  currents (MDM, SL). The detector runs whatever PG does (16 nA at tt).
+- The start-up window's RC (15 Mohm, 1.9 pF) is a half-size copy of M1 at zero
+  Vgs charging 24 fF, so the window tracks the core's own speed: 26 us after a
+  1 us ramp at ss_cold, under 1 us at tt, never at ff_hot. The replica is a
+  quarter of its former size and B lies within 1% of the core at ss_cold.
+- OKH charges from four times DY's current, so the ready delay cannot start on
+  an unbiased detector and draws a few nA instead of a 2.2 uA spike. OK stays
+  set across the PG edges, so OKP has no race there.
+- The comparator's beta multiplier has a ratio of 2 and an RB a third as long,
+  its start-up is the share of the store slope that a 6 fF MIM feeds into VN,
+  and thick-oxide devices limit its second stage and output.
+
+The figures in the table are schematic, from ``signoff sim`` on this version and,
+in the row marked before, on the previous one.
+
 .. list-table::
    :header-rows: 1
 
@@ -287,3 +400,128 @@ of the pump's bottom plate, the hold plate stands 1.6 um from the Caux plates, a
 leaker stands apart from the diode so that the two gate nets' risers do not couple. The
 extracted rectifier now gives 14.0 % at tt, 12.8 % at ss_cold and 14.4 % at ff_hot
 (signoff run signoff/rectifier.toml).
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``store_ramp.monitor_ua``, 30 mV/us
+     - 0.117
+     - 0.131
+     - 0.252
+   * - ``store_ramp.monitor_ua``, 0.15 V/us
+     - 0.214
+     - 0.276
+     - 0.348
+   * - ``store_ramp.monitor_ua``, 0.3 V/us
+     - 0.316
+     - 0.366
+     - 0.467
+   * - Same, before (30 mV/us, 0.15, 0.3 V/us)
+     - 2.50, 0.85, 1.52
+     - 2.15, 1.11, 1.75
+     - 2.94, 0.68, 1.14
+   * - ``trim.vth_rise_v``, 16 samples
+     - 0.987 to 1.011 V
+     - 0.983 to 1.005 V
+     - 1.008 to 1.029 V
+   * - ``trim.hysteresis_mv``, 16 samples
+     - 101.6 to 108.7 mV
+     - 109.4 to 118.2 mV
+     - 100.0 to 104.7 mV
+   * - ``quiescent.iq_na``
+     - 104.8
+     -
+     -
+   * - ``startup.settled``, ``startup.pg_early_v``
+     - 1, 5.6 mV
+     - 1, 5.6 mV
+     - 1, 11.1 mV
+
+The planted fault (comparator bias resistor at a tenth of its length) raises
+``quiescent.iq_na`` to 532 nA at tt (``signoff sim`` on a patched copy). In all
+170 trim runs PG rises once and falls once. On the 0.3 V/us ramp at ss_cold,
+VREF first comes within 2% of its final value at 3.8 us, with the store at
+1.11 V; before, at 4.8 us and 1.42 V (monitor, load switch and the store-ramp
+source, hand-run ngspice). When PG rises there, the load switch steps the store
+down by 40 mV and VREF moves by 3.5% for about 0.2 us (3.3% before). On the
+30 mV/us ramp the monitor draws at most 0.14, 0.14 and 0.30 uA between 0.9 V
+and the PG edge (0.86, 0.29 and 1.10 uA before) and takes 2.6, 2.9 and 5.5 pC up
+to 1.05 V (9.6, 6.3 and 18.9 pC before; tt, ss_cold, ff_hot, same bench). PG
+rises there 40 mV later than before at tt, because VREF is now the core's own;
+before, the window held VREF at the replica's value, 3% low at tt.
+
+Current limits from long devices on the store
+---------------------------------------------
+
+The first attempt kept the circuit and limited the gates that switch below 0.9 V
+with narrow long PMOS (0.15/50 um, gate at VSS) in their supplies, and moved the
+switches of the rhigh lines to their ground ends. The 30 mV/us ramp came to
+0.28, 0.29 and 0.49 uA (tt, ss_cold, ff_hot), but the 0.3 V/us ramp stayed at
+1.19, 1.35 and 1.13 uA (monitor alone on the store-ramp source, an ammeter on
+every store device, hand-run ngspice). A limiter with its gate at VSS carries an
+inverted channel whose charge grows with the store, about 30 nA each at
+0.3 V/us for eight of them. An rhigh line tied to the store charges its own
+capacitance, 17.5 fF per Mohm at each end in the kit's model, with the ramp:
+0.1 to 0.15 uA each for the window, detector and replica lines. The limits now
+come from a mirror whose gate follows the store, and no rhigh line hangs on the
+store.
+
+Thick-oxide pull-ups dead at a low store
+----------------------------------------
+
+With thick-oxide PMOS as the window's weak pull-ups, the window never opened at
+ss_cold on the 30 mV/us ramp, because those devices conduct only above about
+0.7 V there. VREF, left to the core, was 0.25 V at a 0.9 V store, the detector
+held OK low, and PG had not risen at 1.2 V (same hand-run bench). The window
+gates now take their current from BP, so the window opens as soon as the bias
+runs, at about 0.6 V at ss_cold.
+
+PG at 0.72 V from an unbiased detector
+--------------------------------------
+
+With the ready delay charged from BP, PG rose at a 0.72 V store on the 30 mV/us
+ramp at ss_cold. The detector's DX sat low while its bias was still starting, the
+delay ran, and the comparator's output was high because VREF still lagged. OKH
+now charges from a copy of DY's current, which is zero while the detector has no
+bias, and DX rises before OKH can reach the OKN trip once the bias arrives.
+
+Comparator bias overshoot on fast ramps at ss_cold
+--------------------------------------------------
+
+With the limits mirrored from the comparator's bias, every overshoot of that
+bias showed in all of them: 0.59 to 0.89 uA on the 0.3 V/us ramp at ss_cold
+(same bench). The beta multiplier cannot regulate until the capacitance of RB at
+NS (about 240 fF in the model) has charged, and with a ratio of 8 the loop ran
+away until it had, to 0.35 uA in the comparator alone (the comparator on the
+store-ramp source with its inputs at fixed fractions of the store, hand-run
+ngspice). A thick-oxide kick delayed the start to 0.83 V and peaked at 0.76 uA;
+a capacitor from VP to the store delayed it to 0.8 V (0.89 uA); a capacitor on
+VN and 1 to 4 Mohm in the PMOS sources left 0.23 to 0.48 uA at tt and ss_cold in
+the comparator alone. A ratio of 2 with RB a third as long, started by the slope
+current through a 6 fF MIM into VN, brings the comparator alone to 81 nA at most
+on that ramp at the three corners. X now discharges at every corner, so the
+ss_cold bias is the 6.5 nA that RB sets rather than the 13 nA of the stuck
+start-up noted above.
+
+Ready delay of 7 to 9 us
+------------------------
+
+With OKH charged from twice DY's current onto 13.5 fF, PG rose 9.5 us (tt),
+8.8 us (ss_cold) and 7.7 us (ff_hot) after a 1 us store ramp, against 5.5, 6.6
+and 7.2 us before (hand-run ngspice, monitor with 0.3 pF on PG). Four times DY's
+current onto 6 fF gives 6.3, 6.3 and 3.1 us.
+
+PG rose again after falling at ss_cold
+--------------------------------------
+
+With the detector still switched off while PG was high, one of 48 trim
+samples (ss_cold, sample 4, code 5) showed PG rising again 5.4 us after its
+falling edge, for 0.1 us (``signoff sim trim``). When PG fell, MDX released DX
+and the detector came back on; the charge that MD1 took from VREF moved VREF by
+7 to 13 mV at ss_cold, where the core needs about 75 us to recover, while the
+divider's hysteresis was still settling with a time constant of about 7 us. The
+comparator's overdrive stayed at about 5 mV, COUT rose again, and the ready
+delay let PG follow. The trim bench read the first fall, so its figures were
+not affected. The detector now runs whatever PG does, and DX does not swing at
+the PG edges; in the same sample VREF moves by 0.5 mV and PG falls once.
