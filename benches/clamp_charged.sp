@@ -35,10 +35,10 @@ SHOLD HS VSTORE HC 0 swhold
 VHC HC 0 pwl(0 1 1n 0)
 .model swhold sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
-* stage outputs near their RF-off levels; the clamp's slope nodes at rest
+* stage outputs near their RF-off levels; the clamp's start-up node at rest
 .nodeset v(xdut.xrect.s1)={v0/6} v(xdut.xrect.s2)={v0/3} v(xdut.xrect.s3)={v0/2}
 .nodeset v(xdut.xrect.s4)={2*v0/3} v(xdut.xrect.s5)={5*v0/6}
-.nodeset v(xdut.xclamp.x)=0 v(xdut.xclamp.tb)=0
+.nodeset v(xdut.xclamp.x)=0
 
 .control
 set num_threads=1

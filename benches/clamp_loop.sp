@@ -12,8 +12,8 @@ XC VC VREF 0 clamp
 XMON VSTORE 0 0 VSTORE PG VREF 0 monitor
 cpg PG 0 0.3p
 
-* the clamp's slope and start-up nodes rest at 0 in DC; the idle flag is low once the shunt runs
-.nodeset v(xc.tb)=0 v(xc.x)=0 v(xc.idle)=0
+* the clamp's slope and start-up nodes rest at 0 in DC; the arm flag is low near the knee
+.nodeset v(xc.tb)=0 v(xc.x)=0 v(xc.arm)=0
 
 .option chgtol=1e-17 abstol=1e-14
 

@@ -62,14 +62,16 @@ XCS VSTORE TB cap_cmim w=7.3u l=7.3u
 XTD TB TB VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * bleed, 1/8 of the multiplier: empties TB within tens of microseconds once the store stops
 XTBL TB VN VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* standing current into TB while the shunt is idle, so the slope pair wakes within about 0.1 V
-* of store rise from a settled store; cut once the shunt passes about 20 nA, so the slope pair
-* adds no gain at the loop's operating points
+* standing current into TB while the store is well under the knee, so the slope pair wakes within
+* about 0.1 V of store rise from a settled store; cut near the knee, so the slope pair and the hold
+* add nothing to G at the loop's operating points
 XTPB PB VP VSTORE VSTORE sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XTPS TB IDLE PB VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* idle flag: IDLE falls once a 1/4.7 replica of the shunt out-draws the pull-up
-XFPU IDLE VP VSTORE VSTORE sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XREP IDLE G VSS VSS sg13_hv_nmos w=3u l=0.45u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XTPS TB ARM PB VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* arm flag: high while the level pair's VREF side carries more than 0.6 of its tail, which puts it
+* about 50 mV of store under the knee. It follows the store alone, never G, so it cannot latch.
+* XFPD is 0.6 of the tail XTS at its length; the flag moves in tens of microseconds.
+XFPU ARM DBS VSTORE VSTORE sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XFPD ARM VN VSS VSS sg13_hv_nmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * slope pair: thick-oxide NMOS on T8 against thin-oxide NMOS on T4
 * The threshold difference puts this pair's knee a little above the level pair's at every corner
