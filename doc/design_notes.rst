@@ -525,3 +525,54 @@ comparator's overdrive stayed at about 5 mV, COUT rose again, and the ready
 delay let PG follow. The trim bench read the first fall, so its figures were
 not affected. The detector now runs whatever PG does, and DX does not swing at
 the PG edges; in the same sample VREF moves by 0.5 mV and PG falls once.
+
+Integration method and step of the RF decks
+-------------------------------------------
+
+Gear at 40 points a 915 MHz cycle understated the rectifier's current: its
+damping takes charge out of every pump cycle. The steady-state RF decks
+(harvest_m18, harvest_m15, rectifier_m15) now use trapezoidal integration at
+80 points a cycle (13.66 ps), where halving the step moves each figure by
+under 1 %. The runs were signoff's generated decks run by hand at one corner
+on the schematic, with the clamp and monitor of that time; only the method and
+step changed between them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - ``harvest_m18.iload_ua``, tt
+     - ``harvest_m15.pce_pct``, ss_cold
+     - CPU
+   * - gear, 40 points a cycle
+     - 3.456
+     - 12.834
+     -
+   * - gear, 80
+     - 3.671
+     -
+     - 511 s
+   * - gear, 100
+     - 3.695
+     -
+     -
+   * - gear, 200
+     - 3.725
+     -
+     -
+   * - trapezoidal, 40
+     - 3.636
+     -
+     - 277 s
+   * - trapezoidal, 80 (chosen)
+     - 3.718
+     - 13.556
+     - 523 s, 546 s
+   * - trapezoidal, 160
+     - 3.729 (+0.30 %)
+     - 13.593 (+0.27 %)
+     - 1,043 s
+
+Gear at 40 points read 7 % under the converged figure at tt, so the old decks
+understated the load-current and PCE margins. The long transient decks (burst,
+clamp, clamp_charged, testmode) are checked once at half their step below.
