@@ -17,7 +17,7 @@ cpg pg 0 0.3p
 
 .control
 set num_threads=1
-save v(vst) v(pg) v(xmon.vref) v(xmon.xcmp.ns)
+save v(vst) v(pg) v(vref) v(xmon.xcmp.ns)
 
 * Measures go to /dev/null, so the bench prints only its two figures. Each starts at -1, which no
 * time or voltage here can take, and a measure that fails leaves it there and stops the run.
@@ -34,7 +34,7 @@ let bias_op = -1
 let pg_end_slow = -1
 meas tran tlow when v(vst)=0.9 rise=1 > /dev/null
 meas tran pg_slow max v(pg) from=0 to=tlow > /dev/null
-meas tran vref_op find v(xmon.vref) at=1.12m > /dev/null
+meas tran vref_op find v(vref) at=1.12m > /dev/null
 meas tran bias_op find v(xmon.xcmp.ns) at=1.12m > /dev/null
 meas tran pg_end_slow find v(pg) at=1.12m > /dev/null
 foreach measure tlow pg_slow vref_op bias_op pg_end_slow
@@ -66,7 +66,7 @@ foreach ramp 1u 10u 40u 100u
   let pg_end = -1
   meas tran tlow when v(vst)=0.9 rise=1 > /dev/null
   meas tran pg_fast max v(pg) from=0 to=tlow > /dev/null
-  meas tran vref_end find v(xmon.vref) at=$tjudge > /dev/null
+  meas tran vref_end find v(vref) at=$tjudge > /dev/null
   meas tran bias_end find v(xmon.xcmp.ns) at=$tjudge > /dev/null
   meas tran pg_end find v(pg) at=$tjudge > /dev/null
   foreach measure tlow pg_fast vref_end bias_end pg_end
