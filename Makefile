@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 JOBS ?= 4
 export TMPDIR ?= /tmp
 
-.PHONY: all test burst signoff pending sweep-stages layout layout-png clean
+.PHONY: all test burst signoff pending sweep-stages layout layout-png clean crossings
 
 all: build/test_sequencer.sp build/test_sequencer.vvp layout
 
@@ -37,6 +37,11 @@ pending:
 # stage-count sweep of the rectifier (about 40 minutes on 4 cores)
 sweep-stages:
 	$(PYTHON) scripts/sweep_stages.py --stages 2-10 --jobs $(JOBS)
+
+# each block's shortest bench at five cases beyond the signed corners, outside CI;
+# BLOCKS=clamp (or CASES=ff_0c) reruns a part and keeps the other lines of doc/crossings.csv
+crossings: build/test_sequencer.sp
+	$(PYTHON) scripts/crossings.py $(if $(BLOCKS),--blocks "$(BLOCKS)") $(if $(CASES),--cases "$(CASES)")
 
 clean:
 	rm -rf build

@@ -576,3 +576,101 @@ step changed between them.
 Gear at 40 points read 7 % under the converged figure at tt, so the old decks
 understated the load-current and PCE margins. The long transient decks (burst,
 clamp, clamp_charged, testmode) are checked once at half their step below.
+
+Crossings
+---------
+
+``make crossings`` (``scripts/crossings.py``, outside CI) runs each block's
+shortest bench once at five cases beyond the signed corners and writes
+``doc/crossings.csv``, one line a figure. signoff writes each deck at tt
+(``signoff sim``, whose figures are the csv's tt lines); the script puts its
+own model, temperature and tester lines in place of the corner's and runs
+ngspice on the same deck text, one thread a run and two runs at a time, with
+signoff's fixed seed. Every analysis stops at a count of accepted time points
+ten to twenty times its tt count. A run that stops, crashes, reaches that count or
+prints no figure is a failure in the csv, with its reason. ``make crossings
+BLOCKS=clamp`` (or ``CASES=ff_0c``) reruns a part and keeps the other lines.
+All runs are schematic, without extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - MOS
+     - Diodes
+     - Res, cap
+     - Temperature
+     - VDDT and drive
+   * - ss_70c
+     - ss
+     - ss
+     - typ
+     - 70 C
+     - 1.2 V (nominal)
+   * - ff_0c
+     - ff
+     - ff
+     - typ
+     - 0 C
+     - 1.2 V (nominal)
+   * - ff_70c_1v08
+     - ff
+     - ff
+     - typ
+     - 70 C
+     - 1.08 V
+   * - ff_wcs
+     - ff
+     - tt
+     - wcs
+     - 27 C
+     - 1.2 V (nominal)
+   * - ss_bcs
+     - ss
+     - tt
+     - bcs
+     - 27 C
+     - 1.2 V (nominal)
+
+The benches are rectifier_m15 (``signoff/rectifier.toml``, schematic),
+quiescent for the monitor, clamp, load_switch, test_switch and
+sequencer_cells. Only test_switch and sequencer_cells read the tester levels.
+The first run (clamp as committed with this section) gave 68 of 72 figures
+in their limits:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Block
+     - Figure
+     - Result
+     - Limit
+   * - ff_70c_1v08
+     - monitor
+     - ``quiescent.iq_na``
+     - 232.0 nA, miss
+     - 200 nA, a row set at tt alone
+   * - ss_bcs
+     - rectifier
+     - ``rectifier_m15.pce_pct``
+     - 11.18 %, miss
+     - 12 %
+   * - ss_bcs
+     - sequencer_cells
+     - ``sequence_ok``, ``open_cycles``
+     - no figure, "timestep too small" at 3.05 us
+     - 1; 2 to 5 cycles
+
+The monitor's draw follows the fast hot models: ``signoff sim quiescent`` at
+ff_hot gives 268.5 nA, and the bench has no tester supply. The rectifier loses
+to the slow switches and the smaller MIM capacitors together: on the same
+deck by hand, ss with typical passives gave 12.85 % and tt with bcs passives
+14.71 %, against 15.53 % at tt; the signed slow corner pairs ss with wcs
+passives (13.04 % at ss_cold). The sequencer run stopped on the test switch's
+isolation junction at the TCK edge after PG; the same deck with
+``chgtol=1e-17 abstol=1e-14`` added by hand ran through with sequence_ok 1 and
+3.37 cycles, so the stop is numerical. The three stand in ``signoff/pending``.
+
+The clamp deck clears its breakpoints between its 0.1 us pieces, so the count
+bounds only its first 1.5 us; its own 8 us bound holds after that.

@@ -92,6 +92,12 @@ Sign-off of every configuration, as CI runs it:
 
     make signoff
 
+Each block's shortest bench at five cases beyond the signed corners, outside CI
+(writes `doc/crossings.csv`, failures included; `BLOCKS=clamp` reruns one block,
+see the design notes, Crossings):
+
+    make crossings
+
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failing item stands in `signoff/pending`, which CI prints.
 
