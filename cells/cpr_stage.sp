@@ -14,17 +14,19 @@ XCPA A RFP cap_cmim w=12u l=12u
 XCPB B RFN cap_cmim w=12u l=12u
 
 * NMOS clamp pair in the substrate
-* 2/0.5 um: long enough for the low long-channel threshold, short enough for gate charge
+* 3/0.5 um: long enough for the low long-channel threshold, short enough for gate charge;
+* 3 um because at ss_cold a 2 um pair conducts too little on the 0.3 V swing of each node
 * Bulk on VSS, not in an isolbox on IN: the body effect costs about 11 % of the -18 dBm
 * current but halves the RF-off leakage, and the isolbox's junction model stalled
 * ngspice in the 10 MHz test drive.
-XMNA A B IN VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNB B A IN VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNA A B IN VSS sg13_lv_nmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMNB B A IN VSS sg13_lv_nmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * PMOS pass pair, n-well on OUT
-* 4/0.5 um: twice the NMOS width for hole mobility
-XMPA OUT GA A OUT sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPB OUT GB B OUT sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 3/0.5 um: the NMOS width; the pumped gate makes up for hole mobility. The PMOS sets
+* the RF-off leakage, and 6 um raised the array's to 75 nA at ff_hot.
+XMPA OUT GA A OUT sg13_lv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMPB OUT GB B OUT sg13_lv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * gate coupling, Caux
 * 8 x 8 um, 96 fF: about 0.9 of the opposite node's swing reaches the gate

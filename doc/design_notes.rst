@@ -576,3 +576,116 @@ step changed between them.
 Gear at 40 points read 7 % under the converged figure at tt, so the old decks
 understated the load-current and PCE margins. The long transient decks (burst,
 clamp, clamp_charged, testmode) are checked once at half their step below.
+
+Rectifier short of margin at ss_cold
+------------------------------------
+
+``harvest_m15`` read 12.91 % at ss_cold (signoff sim, schematic), above the 12 %
+limit but with too little margin for the extracted array. Hand runs of the same
+deck with the monitor and clamp removed and ammeters at the pins and the
+rectifier's output (trapezoidal, 80 points a cycle, 1,000 cycles settled and 500
+averaged) split the loss:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rectifier alone, -15 dBm, old board
+     - tt
+     - ss_cold
+     - ff_hot
+   * - PCE
+     - 15.54 %
+     - 13.06 %
+     - 17.55 %
+   * - Share of the available power at the pins
+     - 73.3 %
+     - 67.3 %
+     - 75.5 %
+   * - Output power over pin power
+     - 21.2 %
+     - 19.4 %
+     - 23.2 %
+   * - Pins: Rp, Cin
+     - 8.0 kohm, 116 fF
+     - 9.9 kohm, 111 fF
+     - 6.8 kohm, 125 fF
+
+Both halves of the loss were present. The pins' capacitance falls with the
+devices' inversion charge, so at ss_cold the board (Cm 104 fF, tuned at
+-18 dBm) resonated above 915 MHz and passed 67.3 % where a matched coil passes
+75.6 % at that Rp; the model in ``scripts/match.py`` with the measured Rp and Cin
+reproduces the three shares within 0.2 points. Conversion was limited by
+forward conduction, not by reverse leakage: a 3/6 um stage (NMOS/PMOS) converted
+20.3 % instead of 19.4 % at ss_cold although its switches leak more in reverse,
+and a 1.5/3 um stage fell to 4.6 % PCE.
+
+Trials that were not taken (rectifier alone, hand runs at the same settings):
+
+- Auxiliary diode 2 um: 14.63 % at ss_cold, but through its capacitance, which
+  retuned the match; conversion fell to 19.1 %, and ff_hot fell from 17.55 to
+  16.41 %.
+- NMOS 1 um long: 14.30 % at ss_cold, again through capacitance (conversion 18.7 %).
+- Cm of 123 fF alone: 14.28 % at ss_cold, 15.51 % at ff_hot (from 17.55).
+- 3/6 um stage with Cm 90 fF: 15.32, 17.06 and 18.08 % at ss_cold, tt and ff_hot
+  (signoff sim harvest_m15, schematic), but the array's RF-off leakage rose from
+  49.6 to 75.5 nA at ff_hot (signoff sim leakage: 113.1 nA with the clamp's
+  37.7 nA, over the 100 nA limit).
+
+The PMOS width sets the leakage (stage 3/4 um: 57.2 nA, 2/6 um: 61.7 nA,
+3/3 um: 47.0 nA, array at ff_hot, signoff sim leakage), and the pumped gate
+makes the wide PMOS unnecessary. The stage is now 3/3 um, which converts 20.8 %
+at ss_cold. The layout's gate tracks now stay above the pump node's link, and the
+PMOS drain reaches that link on Metal3 from its own strip.
+
+With Cm at 118 fF, chosen by ``match.balanced_cm`` for the highest worst-corner
+PCE from the schematic pins' admittance at the three corners, the schematic gave
+at least 14 % at every corner, two points over the limit for the extraction, but the extracted array read 11.96, 10.17 and
+13.42 % at tt, ss_cold and ff_hot (signoff run signoff/rectifier.toml). The
+drawn array adds about 25 fF at the pins that the schematic does not carry: the
+extracted deck at ss_cold gave 14.41 % with Cm 100 fF and 15.16 % with 88 fF
+(hand runs of the generated deck), while the schematic at 95 fF gave 10.4 %
+at ss_cold (rectifier alone, hand run). One board serves both, so Cm is 105 fF, between the
+two optima, and the schematic falls just short of 14 % at ss_cold. The
+schematic rows will meet it once ``signoff/sucrect.toml`` simulates the drawn
+array (or its wire load) with the board tuned to it near 90 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``harvest_m15.pce_pct``, 2/4 um, Cm 104 fF (before)
+     - not run
+     - 12.91
+     - not run
+   * - ``rectifier_m15.pce_pct``, extracted, 2/4 um, Cm 104 fF (before)
+     - 14.0
+     - 12.8
+     - 14.4
+   * - ``harvest_m15.pce_pct``, 3/3 um, Cm 118 fF
+     - 16.65
+     - 15.12
+     - 17.76
+   * - ``rectifier_m15.pce_pct``, extracted, 3/3 um, Cm 118 fF
+     - 11.96
+     - 10.17
+     - 13.42
+   * - ``harvest_m15.pce_pct``, 3/3 um, Cm 105 fF
+     - 16.32
+     - 13.96
+     - 18.60
+   * - ``rectifier_m15.pce_pct``, extracted, 3/3 um, Cm 105 fF
+     - 15.11
+     - 13.52
+     - 16.48
+   * - ``leakage.ileak_na`` (array, clamp)
+     -
+     -
+     - 84.9 (47.2, 37.7); before 87.3 (49.6, 37.7)
+
+The harvest and leakage rows are signoff sim on the schematic; the extracted rows
+are signoff run signoff/rectifier.toml. ``harvest_m18`` at ss_cold gives no
+figure, before and after this change: power-good falls during the run (signoff
+sim, schematic), so the monitor, not the rectifier, stops that row.

@@ -8,8 +8,8 @@ import klayout.db as db
 PUMP = (12, 12)      # XCPA, XCPB
 CAUX = (8, 8)        # XCXA, XCXB
 HOLD = (10, 10)      # XH1 to XH5
-NMOS = (2, 0.5)      # XMNA, XMNB
-PMOS = (4, 0.5)      # XMPA, XMPB
+NMOS = (3, 0.5)      # XMNA, XMNB
+PMOS = (3, 0.5)      # XMPA, XMPB
 DIODE = (0.5, 0.5)   # XMDA, XMDB
 LEAKER = (0.15, 4)   # XMLA, XMLB
 STAGES = 6
@@ -193,7 +193,7 @@ PUMP_LEDGE = 2.4                                              # bottom plate wid
 X_BUS = X_PUMP + PUMP_M5.width() - PUMP_M5.right + PUMP_TM1.right + 1.64 + 0.95 + 0.05
 X_GATE_EXIT = X_CAUX - CAUX_M5.left + CAUX_TM1.left + 0.82
 Y_GATE_EXIT = Y_CAPS + CAUX_M5.height() + 0.5 + 0.31
-TRACK = {"GB": max(HP, HD, HL) + GATE_PAD_TOP + 0.6}
+TRACK = {"GB": max(max(HP, HD, HL) + GATE_PAD_TOP + 0.6, Y_NODE_LINK + 1.45)}   # above the node link
 TRACK["GA"] = TRACK["GB"] + 2.0
 STAGE_PITCH = snap(max(PUMP_M5.height(), HOLD_M5.height() + 1.82, CAUX_M5.height() + 2.5) + 0.6)
 Y_PUMP = Y_CAPS + HOLD_M5.height() - PUMP_M5.height()
@@ -260,7 +260,8 @@ def half(canvas, own_gate, other_gate):
     # the node: NMOS drain link on Metal3, stacks up to the Caux bottom plate
     canvas.hwire("Metal3", Y_NODE_LINK, X_NMOS + GN[3] - 0.145, X_CAUX + 0.445, 0.2)
     canvas.stack(X_CAUX + 0.3, Y_NODE_LINK, 3, 5)
-    canvas.stack(p_right, Y_NODE_LINK, 1, 3)
+    canvas.stack(p_right, HP / 2, 1, 3)
+    canvas.vwire("Metal3", p_right, HP / 2 - 0.145, Y_NODE_LINK + 0.1, 0.2)
 
     # leaker: left strip other_gate, gate and right strip the node
     canvas.place(leaker, X_LEAKER, 0)

@@ -73,3 +73,31 @@ def load_voltage(pav_dbm, lm, cm, rp, cin, freq=F_RF, qcoil=Q_COIL):
     zload = 1 / complex(1 / rp, w * (cin + cm))
     zseries = complex(R_SOURCE + w * lm / qcoil, w * lm)
     return abs(vs * zload / (zseries + zload))
+
+
+def delivered_power(pav_dbm, lm, cm, rp, cin, freq=F_RF, qcoil=Q_COIL):
+    """Power that reaches rp through the board match."""
+    return load_voltage(pav_dbm, lm, cm, rp, cin, freq, qcoil) ** 2 / (2 * rp)
+
+
+def balanced_cm(pav_dbm, lm, corners, offsets=None, cm_range=(40e-15, 200e-15), step=1e-15):
+    """Cm that gives the highest worst-corner PCE for a given coil.
+
+    corners maps a corner name to (rp, cin, conversion) of the macro's pins at pav_dbm,
+    conversion being output power over pin power; offsets (PCE points) are the other
+    blocks' draw at each corner. Returns (cm, {corner: predicted PCE in %})."""
+    offsets = offsets or {}
+    pav = available_power(pav_dbm)
+
+    def pce(cm):
+        return {name: 100 * delivered_power(pav_dbm, lm, cm, rp, cin) / pav * conv - offsets.get(name, 0.0)
+                for name, (rp, cin, conv) in corners.items()}
+
+    best = None
+    cm = cm_range[0]
+    while cm <= cm_range[1] + step / 2:
+        figures = pce(cm)
+        if best is None or min(figures.values()) > min(best[1].values()):
+            best = (cm, figures)
+        cm += step
+    return best

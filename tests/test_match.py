@@ -80,3 +80,22 @@ def test_matched_point_finds_the_crossing_in_either_order():
 def test_matched_point_none_outside_grid():
     points = synthetic(lambda v: 1e9)
     assert sweep_stages.matched_point(points, -18) is None
+
+
+def test_balanced_cm_one_corner_is_the_conjugate_match():
+    rp, cin = 8e3, 0.14e-12
+    lm, cm = match.design(rp, cin)
+    found, figures = match.balanced_cm(-15, lm, {"tt": (rp, cin, 1.0)}, step=0.1e-15)
+    # for a fixed coil the best Cm lies within a few percent of the conjugate one
+    assert found == pytest.approx(cm, rel=0.03)
+    assert figures["tt"] >= 100 * match.match_efficiency(rp) * (1 - 1e-3)
+
+
+def test_balanced_cm_lies_between_the_corners():
+    corners = {"ss": (8.8e3, 0.138e-12, 0.20), "ff": (6.8e3, 0.150e-12, 0.26)}
+    cm, figures = match.balanced_cm(-15, 131e-9, corners)
+    alone = [match.balanced_cm(-15, 131e-9, {k: v})[0] for k, v in corners.items()]
+    assert min(alone) <= cm <= max(alone)
+    for own in alone:
+        _, at_own = match.balanced_cm(-15, 131e-9, corners, cm_range=(own, own))
+        assert min(figures.values()) >= min(at_own.values())

@@ -29,8 +29,8 @@ bench at one corner on the same sources. Worst values over the corners named.
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
 | load current, -18 dBm, 1.0 V (`harvest_m18.iload_ua`) | >= 1.0 uA | 3.46 | 2.75 | not run | sim |
-| PCE, -15 dBm, 0.6 V (`harvest_m15.pce_pct`) | >= 12 % | 14.3 | 12.8 | not run | CI (tt), sim |
-| PCE stretch (`harvest_m15.pce_pct`) | >= 25 %, tt | 14.3 (unmet) | | | CI |
+| PCE, -15 dBm, 0.6 V (`harvest_m15.pce_pct`) | >= 12 % | 16.32 | 13.96 | 18.60 | sim |
+| PCE stretch (`harvest_m15.pce_pct`) | >= 25 %, tt | 16.32 (unmet) | | | sim |
 | test power-up, sequencer as RTL (`testmode.t_pg_us`) | <= 50 us | 39.35 | 33.04 | no PG in 55 us (store at 0.49 V) | sim |
 | test sequence (`testmode.sequence_ok`) | 1 | 1 | 1 | 0 | sim |
 | sequencer on kit cells (`sequencer_cells.sequence_ok`, `open_cycles`) | 1, 2 to 5 TCK cycles | 1, 3.37 | 1, 3.37 | 1, 3.36 | sim |
@@ -41,7 +41,7 @@ bench at one corner on the same sources. Worst values over the corners named.
 | monitor quiescent, 1.0 V (`quiescent.iq_na`) | <= 200 nA, tt | 104.8 | | | sim |
 | clamp, 0 dBm from 0 V (`clamp.vout_max_v`) | <= 1.5 V | 1.434 | not run | not run | sim |
 | clamp, 0 dBm from a store settled at 1.0 V (`clamp_charged`, 1.2 and 1.4 V not run yet) | <= 1.5 V | 1.400 | 1.433 | 1.353 | sim |
-| RF-off leakage, 1.2 V (`leakage.ileak_na`) | <= 100 nA, ff_hot | | | 52.8 | CI |
+| RF-off leakage, 1.2 V (`leakage.ileak_na`) | <= 100 nA, ff_hot | | | 84.9 | sim |
 | clamp phase margin, 0.3 uA to 1 mA (`clamp_loop.phase_margin_deg`) | >= 45 deg | 89.2 | not run | not run | sim |
 | start-up (`startup.settled`, `startup.pg_early_v`) | 1, <= 0.1 V | 1, 5.6 mV | 1, 5.6 mV | 1, 11.1 mV | sim |
 | load switch (`load_switch.ron_ohm`, `ioff_na` at 1.2 V, `t_close_us`) | <= 1 kohm, 50 nA, 0.1 us | 516, 0.18, 0.011 | 610, 0.003, 0.014 | 418, 8.96, 0.0085 | sim |
