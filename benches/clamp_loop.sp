@@ -12,8 +12,10 @@ XC VC VREF 0 clamp
 XMON VSTORE 0 0 VSTORE PG VREF 0 monitor
 cpg PG 0 0.3p
 
-* the clamp's slope and start-up nodes rest at 0 in DC; the arm flag is low near the knee
-.nodeset v(xc.tb)=0 v(xc.x)=0 v(xc.arm)=0
+* the clamp's start-up node at rest, its slope bias at its standing level
+* At ss_cold the solver also returns a state with the multiplier nearly off and the taps off
+* their ratio, whatever the nodesets (design notes, shunt clamp), and the bench then stops.
+.nodeset v(xc.tb)=0.48 v(xc.x)=0
 
 .option chgtol=1e-17 abstol=1e-14
 
@@ -48,7 +50,12 @@ foreach ic 0.3u 1u 3u 10u 30u 100u 300u 1m
   op
   let iop = i(vmc)
   if abs(iop/target - 1) gt 0.05
-    echo no operating point at $ic: $&iop A at $&vop V
+    let vn = v(xc.vn)
+    let vx = v(xc.x)
+    let vg = v(xc.g)
+    let vt4 = v(xc.t4)
+    let vr = v(vref)
+    echo no operating point at $ic: $&iop A at $&vop V vn $&vn x $&vx g $&vg t4 $&vt4 vref $&vr
     quit 1
   end
   set svop = "$&vop"

@@ -5,6 +5,8 @@
 .include build/test_sequencer.sp
 * trtol=1: at the default, gear lets a kit flop's latch settle wrong on a step
 .option trtol=1
+* tight charge tolerance: the test switch's well junction stopped the step at ss with bcs passives
+.option chgtol=1e-17 abstol=1e-14
 
 XSEQ TCK TMS TDI TRST_N PG SW_EN PGT VDDT 0 test_sequencer
 

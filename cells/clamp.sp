@@ -1,13 +1,17 @@
 * clamp: active shunt clamp on the store
-* DC knee: T4 (4/13 of the store) meets the monitor's VREF, about 1.33 V at tt, 1.28 V at ss_cold
-* and 1.37 V at ff_hot. The amplifier has two input pairs on one gate node G: a level pair on
-* VREF with picoamp outputs, which holds the DC knee, and a slope pair whose tail is the store's
-* rise current, which moves G within a few hundred nanoseconds. The slope pair compares a
-* thick-oxide NMOS on T8 with a thin-oxide NMOS on T4, so it needs no settled reference.
+* Level reference: the monitor's VREF against T4, 4/13 of the store. One amplifier, the level
+* pair, drives the shunt's gate G with picoamp outputs and sets the DC knee: 0.3 uA of shunt
+* current at 1.320 V (tt) and 1.368 V (ff_hot), 1 mA at 1.39 V and 1.46 V (signoff sim
+* clamp_loop, schematic); at ss_cold the bench finds no single operating point (design notes).
+* The bias-free fast path is the 20 fF from the store to G. A slope pair, whose tail is the
+* store's rise current, adds the speed that a 0 dBm start needs; a dead zone keeps it out of the
+* DC balance. There is no internal latch, but after a fast rise G keeps its charge for tens of
+* microseconds and the store can sit up to 0.2 V under the knee meanwhile (design notes).
 .subckt clamp VSTORE VREF VSS
 
 * divider, 13 lv PMOS diodes in their own wells, taps T4 = 4/13 and T8 = 8/13
-* Every diode carries the same current at the same bias, so the taps divide the store exactly.
+* Every diode carries the same current at the same bias, so the taps divide the store while that
+* current stands above the leakage onto the taps (femtoamps at ss_cold: see design notes).
 * 2/0.5 um: 30 pA (tt) to 4 nA (ff_hot) at 1.2 V, well above the leakage onto the taps
 XD1 VSS VSS T1 T1 sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XD2 T1 T1 T2 T2 sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -39,10 +43,10 @@ XRB NS VSS VSS rhigh w=0.5u l=5000u b=0
 * 0.3/10 um keeps the start-up kick under 0.1 uA on a 0.3 V/us store ramp
 XMS1 VP X VSS VSS sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMS2 X VN VSS VSS sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* thin-oxide PMOS at V/13 of gate drive: 10 pA or more at every corner, so X has a defined
-* level in DC and the multiplier no zero-current state; XMS2 overrides it by far once VN is up
+* thin-oxide PMOS at V/13 of gate drive (T12), so X has a defined level in DC; XMS2 overrides it
+* by far once VN is up. At ss_cold its current is so small that the DC solver also finds the
+* multiplier nearly off (design notes).
 XMS3 X T12 VSTORE VSTORE sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XCX VSTORE X cap_cmim w=2u l=2u
 
 * level pair: T4 against VREF
 * tail 1/8 of the multiplier, outputs 1/8 of the pair: about 30 pA on G, so the loop's gain at
@@ -62,33 +66,27 @@ XCS VSTORE TB cap_cmim w=7.3u l=7.3u
 XTD TB TB VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * bleed, 1/8 of the multiplier: empties TB within tens of microseconds once the store stops
 XTBL TB VN VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* standing current into TB while the store is well under the knee, so the slope pair wakes within
-* about 0.1 V of store rise from a settled store; cut near the knee, so the slope pair and the hold
-* add nothing to G at the loop's operating points
-XTPB PB VP VSTORE VSTORE sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XTPS TB ARM PB VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* arm flag: high while the level pair's VREF side carries more than 0.6 of its tail, which puts it
-* about 50 mV of store under the knee. It follows the store alone, never G, so it cannot latch.
-* XFPD is 0.6 of the tail XTS at its length; the flag moves in tens of microseconds.
-XFPU ARM DBS VSTORE VSTORE sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XFPD ARM VN VSS VSS sg13_hv_nmos w=0.6u l=1u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* standing half of the multiplier's current into TB, so the slope pair wakes within about 0.1 V
+* of store rise from a settled store
+XTPB TB VP VSTORE VSTORE sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* slope pair: thick-oxide NMOS on T8 against thin-oxide NMOS on T4
-* The threshold difference puts this pair's knee a little above the level pair's at every corner
-* (6/1 against 2/0.5 um sets it), so the two never pull G apart while the shunt is idle. The tail
-* is 4x the slope current and the outputs 8x the pair.
+* slope pair: thick-oxide NMOS on T8 against thin-oxide NMOS on T4, tail 4x the slope current
+* The threshold difference puts its knee near the level pair's without a settled VREF, which lags
+* the store on a cold start; the dead zone below keeps it out of the DC balance whatever the order.
 XTB CSB TB VSS VSS sg13_hv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XAB DAB T8 CSB VSS sg13_hv_nmos w=6u l=1u as=2.04p ad=2.04p ps=12.7u pd=12.7u
+XAB DAB T8 CSB VSS sg13_hv_nmos w=12u l=1u as=4.08p ad=4.08p ps=24.7u pd=24.7u
 XBB DBB T4 CSB VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* dead zone: each side's current source, 3x the multiplier, covers the standing tail (2x), so only
+* a rising store reaches G and the pair adds nothing to the loop at rest
+XZA DAB VP VSTORE VSTORE sg13_hv_pmos w=3u l=2u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XZB DBB VP VSTORE VSTORE sg13_hv_pmos w=3u l=2u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* outputs 8x the excess: A pulls G up above the knee, B holds G down under it
 XPAB DAB DAB VSTORE VSTORE sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSRB G DAB VSTORE VSTORE sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XPBB DBB DBB VSTORE VSTORE sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPCB NBB DBB VSTORE VSTORE sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNBB NBB NBB VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSKB G NBB VSS VSS sg13_hv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
-
-* slope hold: sinks the rise current from G while the pairs cannot run (store under 0.7 V)
-XHS G TB VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * fast path, 20 fF: couples the store's rise onto G and gives the loop its zero
 XCC VSTORE G cap_cmim w=3.65u l=3.65u

@@ -526,6 +526,73 @@ delay let PG follow. The trim bench read the first fall, so its figures were
 not affected. The detector now runs whatever PG does, and DX does not swing at
 the PG edges; in the same sample VREF moves by 0.5 mV and PG falls once.
 
+Shunt clamp
+-----------
+
+The first clamp held the store at 1.07 to 1.15 V after a 0 dBm start, under its
+DC knee of about 1.2 V, and drew up to 10.6 uA on the 30 mV/us store ramp: its
+internal state decided where it clamped. The clamp now has a level pair on VREF,
+which alone sets the DC knee through picoamp outputs on the shunt's gate G, the
+20 fF fast path from the store to G, and a slope pair whose tail is the store's
+rise current through 80 fF. Five designs were tried on the way; the runs are
+hand-run ngspice of the clamp and monitor on a 100 pF store fed by 100 uA (cold:
+from 0 V; from a store held at 1.2 V), unless a bench is named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+     - Cause
+   * - Slope pair on VREF
+     - Cold start clamped the store at about 0.85 V; with a release path the
+       peaks were 1.69, 2.27 and 5.4 V (tt, ss_cold, ff_hot).
+     - VREF lags the store on a cold start, so the pair saw the store far above
+       the knee.
+   * - Divider of rhigh (120 Mohm) in place of the diode string
+     - Converged in DC, but the taps settled in about 1 ms and the multiplier's
+       start-up failed.
+     - About 1 pF of model parasitic on each 3,393 um segment.
+   * - Slope pair armed from the level pair (an arm flag cut its standing bias
+       near the knee)
+     - ``clamp_charged`` 1.840 V at ff_hot from 1.4 V (signoff sim); with the
+       store driven by a current, ``clamp_loop`` found the slope pair acting in
+       DC at 1.288 V at tt, with 31.9 degrees.
+     - The flag left the slope pair unbiased within 50 mV under the knee, and
+       the pair's knee lies under the level knee at ss_cold.
+   * - Dead zone (adopted): the standing slope bias always on, each side's
+       output offset by 1.5 times that tail
+     - Cold 1.316, 1.230 and 1.422 V; ``clamp_loop`` 79.1 degrees at tt and
+       70.3 at ff_hot (signoff sim).
+     - The pair adds nothing to G at rest, so its knee no longer matters in DC.
+   * - Dead zone with a release: G pulled down by twice the multiplier's
+       current while a comparator of its own sees the store under the knee
+     - With a thin-oxide switch the knee moved to 1.51 V at tt; with a
+       thick-oxide switch the loop had minus 12 degrees at 0.3 uA at ss_cold.
+     - The switch leaked as much as the level pair drives G with; at ss_cold
+       the comparator's threshold lay above the level knee and set the loop.
+       Removed.
+
+After a fast rise G keeps its charge: from a store held at 1.2 V, 5 us after
+the peak the store sat at 1.12, 1.09 and 0.94 V (tt, ss_cold, ff_hot) while
+100 uA still flowed in, because only the level pair's picoamps discharge G
+(adopted design with its start-up PMOS gate on the store). The dip stays above
+the power-good falling threshold of about 0.9 V, by 36 mV at ff_hot. A release
+that does not set the loop is still open.
+
+At ss_cold ``clamp_loop`` finds no single operating point. In the ops of its
+bisection a second state appears: the multiplier nearly off (VN 0.10 to
+0.13 V against 0.465 V), the start-up node at 0.09 V, T4 26 mV under 4/13 of
+the store, and G between 0.6 and 1.2 V with the shunt on. At 0 C on the slow
+models the diode string and the bias carry femtoamps, at or under the
+leakage onto their nodes, so their DC levels are nearly free. Three attempts
+did not remove the state: the store driven by a current in place of the
+bisection (ops at 2.7 to 4.2 V at every corner), abstol 1e-18 and chgtol
+1e-19 (same state), and the start-up PMOS on T11 or T10 with a pull-down
+eight times wider (same state). The row stays pending at ss_cold; a divider
+and bias with real current there, without the rhigh parasitics above, is the
+fix to try next.
+
 Integration method and step of the RF decks
 -------------------------------------------
 
