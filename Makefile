@@ -34,7 +34,8 @@ signoff: all
 pending:
 	@cat signoff/pending
 
-# stage-count sweep of the rectifier (about 40 minutes on 4 cores)
+# stage-count sweep of the rectifier (about 40 minutes on 4 cores at 40 points a cycle; twice that
+# at the 80 points it now uses, an estimate)
 sweep-stages:
 	$(PYTHON) scripts/sweep_stages.py --stages 2-10 --jobs $(JOBS)
 

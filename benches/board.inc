@@ -1,10 +1,11 @@
 * board: floating 50 ohm antenna source and series-coil L-match (off chip)
 * Vs is the open-circuit amplitude for pav_dbm available: Vs^2/(8*50) = Pav.
-* Lm was tuned at tt for the macro's input at -18 dBm. Cm lies between the best worst-corner
-* value at -15 dBm for the schematic pins (118 fF, scripts/match.py balanced_cm) and for the
-* drawn array, which adds about 25 fF (near 90 fF), because this board serves both.
-* Both serve every corner. The coil's series resistance gives Q = 50 at 915 MHz.
-.subckt board RFP RFN pav_dbm=-18 lm=131n cm=0.105p qcoil=50 fc=915meg
+* Lm was tuned at tt for the macro's input at -18 dBm. Cm is set for the drawn array, which both
+* configurations simulate: on the extracted rectifier_m15 the worst corner (ss_cold) gave 13.52 %
+* at 105 fF, 14.68 % at 98 fF and 15.16 % at 92 fF (signoff sim; design notes, board capacitor).
+* The schematic array, about 25 fF lighter at the pins, wants about 118 fF.
+* The coil's series resistance gives Q = 50 at 915 MHz.
+.subckt board RFP RFN pav_dbm=-18 lm=131n cm=0.092p qcoil=50 fc=915meg
 .param vs={sqrt(8*50*1e-3*pow(10, pav_dbm/10))}
 Vant AP AN sin(0 {vs} {fc})
 Rant AP A1 50

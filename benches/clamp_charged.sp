@@ -33,7 +33,8 @@ CLD VLOAD 0 5p
 VHOLD HS 0 {v0}
 SHOLD HS VSTORE HC 0 swhold
 VHC HC 0 pwl(0 1 1n 0)
-.model swhold sw vt=0.5 vh=0.1 ron=10 roff=1e12
+* 1 ohm: at tt the clamp already sinks about 1 mA from a store held at 1.4 V, over its knee
+.model swhold sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
 * stage outputs near their RF-off levels; the clamp's start-up node at rest
 .nodeset v(xdut.xrect.s1)={v0/6} v(xdut.xrect.s2)={v0/3} v(xdut.xrect.s3)={v0/2}

@@ -156,3 +156,116 @@ listed in ``signoff/pending`` with its best figure), *not built* (listed in
        at least, and prints the smallest margin.
      - ``clamp_loop`` at every corner
      - 89.2 degrees at tt (signoff sim); other corners pending
+
+Review of the first cut
+-----------------------
+
+The first cut, with every block as transistors, was run outside CI at every corner
+and read as netlists. Its findings are numbered L1 to L13 (L8 to L12 came from a
+second reading of the amended plan). States follow the rule above: *met* only where
+the covering run passed at the corners named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 16 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - L1
+     - Six rows whose benches have no tester supply (load current, -15 dBm PCE,
+       clamp, clamp phase margin, both start-up rows) were locked with the tester
+       supply at every corner, so signoff stopped before their decks.
+     - blocks six rows
+     - The lock gives them, and model_agreement, a reason: the store is their only
+       supply.
+     - the six rows at every corner in CI
+     - STATE_L1
+   * - L2
+     - On a 30 mV/us store ramp the first clamp drew up to 10.6 uA below 0.9 V,
+       more than test mode's 4 uA of charge, and stalled the store at ff_hot; its
+       state depended on solver tolerances, and after a 0 dBm start it stayed on
+       under its knee.
+     - blocks test power-up and sequence at ff_hot
+     - Clamp redesigned: level pair on VREF, slope pair with a dead zone, fast
+       path, no latch, sizes with reasons (design notes, shunt clamp).
+     - ``store_ramp`` (project row under 0.5 uA), ``testmode``, ``clamp``,
+       ``clamp_charged`` at every corner
+     - STATE_L2
+   * - L3
+     - The monitor drew 2.1 to 2.9 uA below 0.9 V on the same ramp.
+     - risks test power-up at ss_cold
+     - Window, replica and detector currents limited from a mirror that follows
+       the store (design notes).
+     - ``store_ramp`` monitor row at every corner
+     - STATE_L3
+   * - L4
+     - Gear at 40 points a cycle read the -18 dBm load current 7 % low.
+     - risks every RF row
+     - Trapezoidal at 80 points a cycle, chosen by halving the step; long
+       transient decks checked once at half their step.
+     - design notes, integration method and step
+     - STATE_L4
+   * - L5
+     - testmode took 26 to 40 minutes a corner and CI 40 minutes.
+     - blocks the CI budget
+     - Sequencer as RTL through d_cosim behind kit buffers in ``testmode``; the
+       kit-cell netlist in ``sequencer_cells`` at every corner.
+     - per-bench CPU table from the CI report (README)
+     - STATE_L5
+   * - L6
+     - PCE at -15 dBm stood 0.8 points over its limit at ss_cold before drawing.
+     - risks the extracted PCE row
+     - Stage devices resized for ss_cold; match checked on the extraction.
+     - ``harvest_m15`` at every corner on the extracted rectifier;
+       ``rectifier_m15``
+     - STATE_L6
+   * - L7
+     - A review state was marked met before its run existed.
+     - minor
+     - States name their runs and corners.
+     - this table against the CI report
+     - STATE_L7
+   * - L8
+     - The plan's CPU budget was about a hundred times low.
+     - blocks the CI budget
+     - Bench budgets from measured seconds a microsecond; clamp and burst stop
+       once their figure is known.
+     - per-bench CPU table (README)
+     - STATE_L8
+   * - L9
+     - The rectifier-alone row sat behind a match tuned for the macro's pins.
+     - blocks the rectifier row
+     - ``rectifier_m15`` loads the pins as the macro does (bondpads, 3 fF across,
+       the unpowered test switch); one board file.
+     - ``rectifier_m15`` and ``harvest_m15`` at tt
+     - STATE_L9
+   * - L10
+     - The model's agreement point sat on the clamp's knee.
+     - risks model_agreement
+     - Model against harvest_m18 at a held 1.0 V store.
+     - the model's benches
+     - not built (model)
+   * - L11
+     - The model had no test-mode inputs.
+     - risks the model's test-mode coverage
+     - Block runs under the 10 MHz drive and the store-ramp draws as model inputs.
+     - the model's benches
+     - not built (model)
+   * - L12
+     - A clamp ramp budget up to 1 V/us contradicted the 0 dBm cold start.
+     - blocks the clamp row or the ramp budget
+     - The ramp budget covers 30 mV/us, 0.15 and 0.3 V/us; faster, the fast path
+       may act at any level.
+     - ``store_ramp``; ``clamp`` from 0 V at every corner
+     - STATE_L12
+   * - L13
+     - The first clamp's loop had 12.6 degrees at ff_hot, and a second DC state
+       at ss_cold.
+     - blocks the phase-margin row
+     - The redesign of L2.
+     - ``clamp_loop`` at every corner; ``harvest_m18`` at ss_cold
+     - STATE_L13

@@ -32,7 +32,7 @@ CASES = {
 # block: (configuration, bench, signoff sim flags, step limit an analysis)
 # Step limits are ten to twenty times the accepted time points of the longest analysis at tt.
 BLOCKS = {
-    "rectifier": ("signoff/rectifier.toml", "rectifier_m15", ["--schematic"], 1_500_000),
+    "rectifier": ("signoff/rectifier.toml", "rectifier_m15", [], 1_500_000),
     "monitor": ("signoff/sucrect.toml", "quiescent", [], 50_000),
     "clamp": ("signoff/sucrect.toml", "clamp", [], 1_000_000),
     "load_switch": ("signoff/sucrect.toml", "load_switch", [], 200_000),
@@ -41,7 +41,7 @@ BLOCKS = {
 }
 
 NOTES = {
-    "rectifier": "schematic; the row signs the extracted array",
+    "rectifier": "extracted array",
     "clamp": "step limit holds to 1.5 us, where the deck clears breakpoints; its own 8 us bound after",
 }
 

@@ -69,7 +69,8 @@ def chain(stages, vout):
 def rf_deck(stages, vout, amplitude):
     t1 = (SETTLE_CYCLES + AVERAGE_CYCLES) * T_RF
     t0 = SETTLE_CYCLES * T_RF
-    step = T_RF / 40
+    # trapezoidal at 80 points a cycle, as the RF benches (design notes, time step)
+    step = T_RF / 80
     lines = [f"* sweep N={stages} vout={vout} vd={amplitude}"] + header("tt") + chain(stages, vout)
     lines += [
         f"Vp rfp 0 sin(0 {amplitude / 2} {F_RF})",
@@ -77,7 +78,7 @@ def rf_deck(stages, vout, amplitude):
         f"Vo vo 0 {vout}",
         ".control",
         "set num_threads=1",
-        "option method=gear reltol=1e-4",
+        "option method=trap reltol=1e-4",
         f"tran {step:.4e} {t1:.5e} 0 {step:.4e} uic",
         f"meas tran iout avg i(Vo) from={t0:.5e} to={t1:.5e}",
         "let pin = -(v(rfp)*i(Vp)+v(rfn)*i(Vn))",
