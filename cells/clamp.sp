@@ -5,8 +5,9 @@
 * clamp_loop, schematic); at ss_cold the bench finds no single operating point (design notes).
 * The bias-free fast path is the 20 fF from the store to G. A slope pair, whose tail is the
 * store's rise current, adds the speed that a 0 dBm start needs; a dead zone keeps it out of the
-* DC balance. There is no internal latch, but after a fast rise G keeps its charge for tens of
-* microseconds and the store can sit up to 0.2 V under the knee meanwhile (design notes).
+* DC balance. There is no internal latch, but nothing discharges G fast: after a fast rise the
+* store sits up to 0.2 V under the knee for microseconds, and from a store held over the knee it
+* fell to 0.67 V at tt with 0 dBm arriving (design notes, shunt clamp).
 .subckt clamp VSTORE VREF VSS
 
 * divider, 13 lv PMOS diodes in their own wells, taps T4 = 4/13 and T8 = 8/13

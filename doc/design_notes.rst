@@ -167,7 +167,11 @@ ss_cold (33.0 us) but not at ff_hot, where the store reached only 0.49 V in 55 u
 about 3 uA of the drive's 3.6 uA is drawn from a half-charged store there. The
 cause is not found yet; the first suspect is the clamp's first cut at low store
 voltage. The row stands in ``signoff/pending``. With the sequencer as its RTL the
-run ends the same way (0.487 V at 55 us, signoff sim).
+run ends the same way (0.487 V at 55 us, signoff sim). The cause was the clamp,
+which drew up to 10.6 uA on the 30 mV/us ramp (``store_ramp``). With the clamp
+redesigned (shunt clamp, below) it draws at most 0.24 uA there, and the test
+drive raises power-good in 28.5, 30.2 and 27.8 us at tt, ss_cold and ff_hot
+(CI run of commit 2840726, extracted rectifier).
 
 Test-mode run time
 ------------------
@@ -944,9 +948,14 @@ and its extraction in burst.
      - +0.003 %
    * - ``burst``, tt
      - ``t_pg_us``
-     - BURST_FULL
-     - BURST_HALF
-     - BURST_DIFF
+     - 8.238 us (27.3 ps)
+     - 8.070 us
+     - -2.0 %
 
 The clamp's peaks at the finer step read a little higher, the unsafe side, by
-0.2 mV; the rows' margins (33 mV at ff_hot) exceed it.
+0.2 mV; the rows' margins (33 mV at ff_hot) exceed it. The burst is not
+converged at its step by the 1 % rule: at half the step power-good comes 2.0 %
+earlier, so the committed step errs on the safe side of its 20 us limit, which
+it meets by 59 %. At 80 points a cycle the run would take about 32 minutes of a
+core, over the 15 minutes a run that CI allows, so the deck keeps 40 points and
+the difference stands in ``signoff/pending``.

@@ -56,7 +56,7 @@ listed in ``signoff/pending`` with its best figure), *not built* (listed in
      - Bias pumped by RF and bled away when RF stops; RF-off leakage recorded for
        each N. The stage's auxiliary diode refers to the switch's own node, which
        shares its DC level with the gate once RF stops (see design notes).
-     - ``leakage`` at ff_hot (52.8 nA, CI run); sweep record
+     - ``leakage`` at ff_hot (65.8 nA, CI run of commit 2840726); sweep record
      - met (schematic)
    * - 5
      - The reference settles slowly at ss_cold, so on a 40 us ramp PG rises below
@@ -75,22 +75,26 @@ listed in ``signoff/pending`` with its best figure), *not built* (listed in
      - Bias-free fast path (MIM from VSTORE to the shunt gate); the amplifier sets
        only the DC level.
      - ``clamp`` and ``clamp_loop`` at every corner
-     - met at tt (1.434 V, signoff sim); other corners pending
+     - clamp met at every corner (1.317, 1.227, 1.393 V); phase margin met at tt
+       and ff_hot, no figure at ss_cold, pending (CI run of commit 2840726)
    * - 7
      - A store precharged to 1.0 V lies inside the hysteresis, so PG comes up in
        whatever state the operating point picks.
      - risks load row and model agreement
-     - Comparator state set by .ic; the run gives no figure unless PG is still high
-       at its end.
+     - Comparator state set by .ic; the run says whether PG is high at its end.
+       At ss_cold the operating point converges only by the transient fallback,
+       which drops the .ic, so PG runs low there; the figure is printed all the
+       same, since PG's state moves it by less than the monitor's draw.
      - ``harvest_m18``
-     - met at tt
+     - met at tt and ff_hot with PG high; at ss_cold PG low, pending
+       (harvest_m18_pg_state)
    * - 8
      - With RFN held low each stage moves half the charge and the store reaches
        1.05 V in 75 to 95 us at ss_cold.
      - blocks test power-up at ss_cold
      - The test switch drives RFN with the inverse of TDRV.
      - ``testmode``
-     - met at tt and ss_cold; missed at ff_hot, pending (schematic)
+     - met at every corner (CI run of commit 2840726)
    * - 9
      - Judging the events in the listed order, or the final state, fails a correct
        circuit: PG falls again 7 to 11 us after the switch opens.
@@ -98,7 +102,7 @@ listed in ``signoff/pending`` with its best figure), *not built* (listed in
      - Events judged by their times in the real order, 2 us after the switch
        opens.
      - ``testmode`` (``benches/testmode_events.py`` and its tests)
-     - met at tt and ss_cold; at ff_hot PG never rises, pending
+     - met at every corner (CI run of commit 2840726)
    * - 10
      - A 9,000-cycle burst covers only 9.8 us, and 18,300 cycles of a 110-device
        macro take 11 to 37 minutes.
@@ -107,8 +111,7 @@ listed in ``signoff/pending`` with its best figure), *not built* (listed in
        sequencer cells left out of RF decks; no step forced below a fortieth of a
        cycle.
      - ``burst`` at tt; run times in the README
-     - met at tt (schematic); testmode, with the sequencer as RTL, runs 537 to
-       751 s a corner (README)
+     - met at tt, 7.39 us (CI run of commit 2840726); testmode runs 359 to 392 s a corner (README)
    * - 11
      - 100 ohm of lv PMOS leaks 57 to 68 nA at ff, 70 C against 50 nA.
      - minor
@@ -130,7 +133,8 @@ listed in ``signoff/pending`` with its best figure), *not built* (listed in
      - blocks clamp row in duty-cycled use
      - A fast path that senses the store's level, not only its slope.
      - ``benches/clamp_charged.sp`` (stores settled at 1.0, 1.2 and 1.4 V with RF off)
-     - 1.0 V start met at every corner (signoff sim); 1.2 and 1.4 V starts not run yet, pending
+     - met at every corner, 1.458, 1.399 and 1.469 V (CI run of commit 2840726); the store falls
+       far under the knee after a start over it, pending (clamp_release)
    * - 14
      - The extracted rows (load current, PCE, leakage) are judged only on the
        schematic, so drawn buses and MIM parasitics that push Cin out of the window
@@ -139,7 +143,8 @@ listed in ``signoff/pending`` with its best figure), *not built* (listed in
      - A second configuration of kind analog for the drawn rectifier, with DRC, LVS
        and extraction, and the three benches run on it.
      - ``signoff/rectifier.toml``
-     - not built
+     - met: signoff/rectifier.toml passes DRC, LVS and extraction, and the macro's
+       benches run the extraction (CI run of commit 2840726)
    * - 15
      - The reference's 0.15 nA at ss_cold lifts a 50 fF node only 60 mV in 20 us,
        and ten times the current breaks the ff_hot budget.
@@ -155,7 +160,7 @@ listed in ``signoff/pending`` with its best figure), *not built* (listed in
      - ``clamp_loop`` sweeps the clamp current from 0.3 uA to 1 mA, a point a decade
        at least, and prints the smallest margin.
      - ``clamp_loop`` at every corner
-     - 89.2 degrees at tt (signoff sim); other corners pending
+     - 79.1 degrees at tt and 70.3 at ff_hot; no figure at ss_cold, pending (CI run of commit 2840726)
 
 Review of the first cut
 -----------------------
@@ -183,7 +188,7 @@ the covering run passed at the corners named.
      - The lock gives them, and model_agreement, a reason: the store is their only
        supply.
      - the six rows at every corner in CI
-     - STATE_L1
+     - met: the six rows ran at tt, ss_cold and ff_hot (CI run of commit 2840726); clamp phase margin has no figure at ss_cold, pending
    * - L2
      - On a 30 mV/us store ramp the first clamp drew up to 10.6 uA below 0.9 V,
        more than test mode's 4 uA of charge, and stalled the store at ff_hot; its
@@ -194,55 +199,55 @@ the covering run passed at the corners named.
        path, no latch, sizes with reasons (design notes, shunt clamp).
      - ``store_ramp`` (project row under 0.5 uA), ``testmode``, ``clamp``,
        ``clamp_charged`` at every corner
-     - STATE_L2
+     - met for the ramp draw (0.215, 0.225, 0.242 uA), test power-up (28.5, 30.2, 27.8 us) and the clamp rows at every corner (CI run of commit 2840726); the gate's slow release after an overshoot is pending (clamp_release)
    * - L3
      - The monitor drew 2.1 to 2.9 uA below 0.9 V on the same ramp.
      - risks test power-up at ss_cold
      - Window, replica and detector currents limited from a mirror that follows
        the store (design notes).
      - ``store_ramp`` monitor row at every corner
-     - STATE_L3
+     - met: 0.316, 0.367 and 0.466 uA (CI run of commit 2840726)
    * - L4
      - Gear at 40 points a cycle read the -18 dBm load current 7 % low.
      - risks every RF row
      - Trapezoidal at 80 points a cycle, chosen by halving the step; long
        transient decks checked once at half their step.
      - design notes, integration method and step
-     - STATE_L4
+     - met: trapezoidal at 80 points moves the figures by 0.3 % at half the step (design notes); burst at 40 points is 2.0 % late, pending (burst_step); the RF figures still drift slowly at the end of the run (design notes)
    * - L5
      - testmode took 26 to 40 minutes a corner and CI 40 minutes.
      - blocks the CI budget
      - Sequencer as RTL through d_cosim behind kit buffers in ``testmode``; the
        kit-cell netlist in ``sequencer_cells`` at every corner.
      - per-bench CPU table from the CI report (README)
-     - STATE_L5
+     - met: 1,606 s on 8 cores, longest run 891 s (CI run of commit 2840726, README)
    * - L6
      - PCE at -15 dBm stood 0.8 points over its limit at ss_cold before drawing.
      - risks the extracted PCE row
      - Stage devices resized for ss_cold; match checked on the extraction.
      - ``harvest_m15`` at every corner on the extracted rectifier;
        ``rectifier_m15``
-     - STATE_L6
+     - met: 16.68, 15.03 and 18.19 % on the extracted rectifier (CI run of commit 2840726)
    * - L7
      - A review state was marked met before its run existed.
      - minor
      - States name their runs and corners.
      - this table against the CI report
-     - STATE_L7
+     - met: each state names its run
    * - L8
      - The plan's CPU budget was about a hundred times low.
      - blocks the CI budget
      - Bench budgets from measured seconds a microsecond; clamp and burst stop
        once their figure is known.
      - per-bench CPU table (README)
-     - STATE_L8
+     - met: every run under 15 minutes of one core (CI run of commit 2840726, README)
    * - L9
      - The rectifier-alone row sat behind a match tuned for the macro's pins.
      - blocks the rectifier row
      - ``rectifier_m15`` loads the pins as the macro does (bondpads, 3 fF across,
        the unpowered test switch); one board file.
      - ``rectifier_m15`` and ``harvest_m15`` at tt
-     - STATE_L9
+     - met: rectifier_m15 16.81 % and harvest_m15 16.68 % at tt on one board (CI run of commit 2840726)
    * - L10
      - The model's agreement point sat on the clamp's knee.
      - risks model_agreement
@@ -261,11 +266,11 @@ the covering run passed at the corners named.
      - The ramp budget covers 30 mV/us, 0.15 and 0.3 V/us; faster, the fast path
        may act at any level.
      - ``store_ramp``; ``clamp`` from 0 V at every corner
-     - STATE_L12
+     - met: store_ramp and clamp at every corner (CI run of commit 2840726)
    * - L13
      - The first clamp's loop had 12.6 degrees at ff_hot, and a second DC state
        at ss_cold.
      - blocks the phase-margin row
      - The redesign of L2.
      - ``clamp_loop`` at every corner; ``harvest_m18`` at ss_cold
-     - STATE_L13
+     - met at tt (79.1 degrees) and ff_hot (70.3 degrees), and harvest_m18 at ss_cold (3.51 uA, PG low) (CI run of commit 2840726); at ss_cold clamp_loop finds a second DC state, pending

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Seconds of each sign-off run, from the run folders that signoff leaves.
 
-Each run is one ngspice thread (or one script); its time is taken from the
-command file written when it starts to the last write of its log. Prints a
-Markdown table, one line a bench, with its corners' seconds and their sum.
+Each run is one ngspice thread (or one script running ngspice in turn); its
+time is taken from the command file written when it starts to the last write
+of a log in its folder. Prints a Markdown table, one line a bench, with its
+corners' (or samples') seconds and their sum.
 """
 import glob
 import os
@@ -12,9 +13,11 @@ import sys
 
 def main(root="build/signoff"):
     runs = {}
-    for cmd in glob.glob(os.path.join(root, "*", "spec", "**", "run.log.cmd"), recursive=True):
+    starts = glob.glob(os.path.join(root, "*", "spec", "**", "run.log.cmd"), recursive=True)
+    starts += glob.glob(os.path.join(root, "*", "spec", "**", "command.log.cmd"), recursive=True)
+    for cmd in starts:
         folder = os.path.dirname(cmd)
-        log = os.path.join(folder, "run.log")
+        log = cmd[: -len(".cmd")]
         if not os.path.exists(log):
             print(f"no log beside {cmd}", file=sys.stderr)
             return 1
@@ -29,7 +32,10 @@ def main(root="build/signoff"):
     print("|---|---|---|---|---|")
     total = 0.0
     for (config, bench), times in sorted(runs.items(), key=lambda kv: -sum(kv[1].values())):
-        each = ", ".join(f"{c} {t:.0f}" for c, t in sorted(times.items()))
+        if len(times) > 6:
+            each = f"{min(times.values()):.0f} to {max(times.values()):.0f} each"
+        else:
+            each = ", ".join(f"{c} {t:.0f}" for c, t in sorted(times.items()))
         total += sum(times.values())
         print(f"| {config} | {bench} | {len(times)} | {each} | {sum(times.values()):.0f} |")
     print(f"| all | | {sum(len(t) for t in runs.values())} | | {total:.0f} |")

@@ -21,53 +21,85 @@ switch so that a 10 MHz square wave can power the macro without RF.
 
 ## Results
 
-All figures are ngspice simulations of the schematic (with junction areas and
-estimated wire loads); nothing is extracted or modelled yet. "CI" is the sign-off run
-of `.ci/run` (`signoff run signoff/sucrect.toml`); "sim" is `signoff sim` of one
-bench at one corner on the same sources. Worst values over the corners named.
+Figures of the CI run of this version (`.ci/run` on a clean clone, commit 2840726),
+one `signoff run` of each configuration. Every bench that holds the rectifier
+(harvest, leakage, clamp, clamp_charged, testmode, burst) runs its capacitance
+extraction from the drawn array; the other blocks are simulated from their
+schematics with junction areas. Worst value per corner; for trim, the range over
+16 mismatch samples. Rows that miss or are not built stand in `signoff/pending`,
+which CI prints. At ss_cold `harvest_m18` ran with power-good low, because its
+operating point converges there only by ngspice's transient fallback, which drops
+the bench's initial state; and the clamp has no fast release of its gate
+(design notes, shunt clamp). Both stand in `signoff/pending`.
 
-| row | limit | tt | ss_cold | ff_hot | run |
+| row (bench figure) | limit | tt | ss_cold | ff_hot | rectifier netlist |
 |---|---|---|---|---|---|
-| load current, -18 dBm, 1.0 V (`harvest_m18.iload_ua`) | >= 1.0 uA | 3.46 | 2.75 | not run | sim |
-| PCE, -15 dBm, 0.6 V (`harvest_m15.pce_pct`) | >= 12 % | 16.32 | 13.96 | 18.60 | sim |
-| PCE stretch (`harvest_m15.pce_pct`) | >= 25 %, tt | 16.32 (unmet) | | | sim |
-| test power-up, sequencer as RTL (`testmode.t_pg_us`) | <= 50 us | 39.35 | 33.04 | no PG in 55 us (store at 0.49 V) | sim |
-| test sequence (`testmode.sequence_ok`) | 1 | 1 | 1 | 0 | sim |
-| sequencer on kit cells (`sequencer_cells.sequence_ok`, `open_cycles`) | 1, 2 to 5 TCK cycles | 1, 3.37 | 1, 3.37 | 1, 3.36 | sim |
-| burst power-up, transistors (`burst.t_pg_us`) | <= 20 us, tt | 8.39 (PG at 1.20 V) | | | CI |
-| rising threshold after trim, 16 samples (`trim.vth_rise_v`) | 0.95 to 1.05 V | 0.987 to 1.011 | 0.983 to 1.005 | 1.008 to 1.029 | sim |
-| hysteresis, 16 samples (`trim.hysteresis_mv`) | 80 to 130 mV | 101.6 to 108.7 | 109.4 to 118.2 | 100.0 to 104.7 | sim |
-| untrimmed threshold, mid code (stretch) | 0.95 to 1.05 V | 0.978 to 1.027 | 0.930 to 0.979 | 1.008 to 1.057 | sim |
-| monitor quiescent, 1.0 V (`quiescent.iq_na`) | <= 200 nA, tt | 104.8 | | | sim |
-| clamp, 0 dBm from 0 V (`clamp.vout_max_v`) | <= 1.5 V | 1.434 | not run | not run | sim |
-| clamp, 0 dBm from a store settled at 1.0 V (`clamp_charged`, 1.2 and 1.4 V not run yet) | <= 1.5 V | 1.400 | 1.433 | 1.353 | sim |
-| RF-off leakage, 1.2 V (`leakage.ileak_na`) | <= 100 nA, ff_hot | | | 84.9 | sim |
-| clamp phase margin, 0.3 uA to 1 mA (`clamp_loop.phase_margin_deg`) | >= 45 deg | 89.2 | not run | not run | sim |
-| start-up (`startup.settled`, `startup.pg_early_v`) | 1, <= 0.1 V | 1, 5.6 mV | 1, 5.6 mV | 1, 11.1 mV | sim |
-| load switch (`load_switch.ron_ohm`, `ioff_na` at 1.2 V, `t_close_us`) | <= 1 kohm, 50 nA, 0.1 us | 516, 0.18, 0.011 | 610, 0.003, 0.014 | 418, 8.96, 0.0085 | sim |
-| test switch off loss, VDDT 0 V, EN low, high or floating, -18 dBm (`test_switch.loss_m18_pct`) | <= 2 % | 0.101 | 0.064 | 0.282 | sim |
-| test switch off loss, -10 and 0 dBm, store 1.45 V (`test_switch.loss_high_pct`) | <= 2 % | 0.196 | 0.125 | 0.401 | sim |
-| test switch capacitance a pin, VDDT 0 V (`test_switch.cpin_ff`) | <= 10 fF | 8.18 | 8.41 | 7.99 | sim |
-| test-mode swing on the pins (`test_switch.swing_pct`) | >= 90 % | 99.95 | 99.94 | 99.98 | sim |
+| load current, -18 dBm, store at 1.0 V (`harvest_m18.iload_ua`) | >= 1.0 uA | 4.23 | 3.51 | 4.81 | extracted |
+| PCE, -15 dBm, store at 0.6 V (`harvest_m15.pce_pct`) | >= 12 % | 16.68 | 15.03 | 18.19 | extracted |
+| PCE stretch (same figure) | >= 25 %, tt | 16.68 (unmet) | | | extracted |
+| rectifier alone, -15 dBm (`rectifier_m15.pce_pct`, `signoff/rectifier.toml`) | >= 12 % | 16.81 | 15.16 | 18.54 | extracted |
+| test power-up, 10 MHz drive, sequencer as RTL (`testmode.t_pg_us`) | <= 50 us | 28.49 | 30.23 | 27.78 | extracted |
+| test sequence (`testmode.sequence_ok`) | 1 | 1 | 1 | 1 | extracted |
+| sequencer on kit cells (`sequencer_cells.sequence_ok`, `open_cycles`) | 1, 2 to 5 TCK cycles | 1, 3.37 | 1, 3.37 | 1, 3.36 | none |
+| burst power-up, -10 dBm, transistors (`burst.t_pg_us`) | <= 20 us, tt | 7.39 | | | extracted |
+| rising threshold after trim, 16 samples (`trim.vth_rise_v`) | 0.95 to 1.05 V | 0.987 to 1.010 | 0.983 to 1.005 | 1.008 to 1.029 | none |
+| hysteresis, 16 samples (`trim.hysteresis_mv`) | 80 to 130 mV | 101.6 to 108.7 | 109.4 to 118.2 | 100.0 to 104.7 | none |
+| untrimmed threshold, mid code (stretch) | 0.95 to 1.05 V | 0.978 to 1.027 | 0.930 to 0.979 | 1.008 to 1.057 | none |
+| monitor quiescent, 1.0 V (`quiescent.iq_na`) | <= 200 nA, tt | 104.8 | | | none |
+| clamp, 0 dBm from 0 V (`clamp.vout_max_v`) | <= 1.5 V | 1.317 | 1.227 | 1.393 | extracted |
+| clamp, 0 dBm from stores at 1.0, 1.2, 1.4 V (`clamp_charged.vout_max_v`) | <= 1.5 V | 1.458 | 1.399 | 1.469 | extracted |
+| RF-off leakage, store at 1.2 V (`leakage.ileak_na`) | <= 100 nA, ff_hot | | | 65.8 | extracted |
+| clamp phase margin, 0.3 uA to 1 mA (`clamp_loop.phase_margin_deg`) | >= 45 deg | 79.1 | no figure (pending) | 70.3 | none |
+| start-up (`startup.settled`, `startup.pg_early_v`) | 1, <= 0.1 V | 1, 0.0056 | 1, 0.0056 | 1, 0.0111 | none |
+| load switch (`load_switch.ron_ohm`, `ioff_na`, `t_close_us`) | <= 1 kohm, 50 nA, 0.1 us | 516, 0.183, 0.011 | 610, 0.00324, 0.014 | 418, 8.96, 0.0085 | none |
+| test switch off loss, -18 dBm, VDDT 0 V, EN low, high or floating (`test_switch.loss_m18_pct`) | <= 2 % | 0.093 | 0.066 | 0.264 | none |
+| test switch off loss, -10 and 0 dBm (`test_switch.loss_high_pct`) | <= 2 % | 0.165 | 0.100 | 0.357 | none |
+| test switch capacitance a pin (`test_switch.cpin_ff`) | <= 10 fF | 8.20 | 8.43 | 8.01 | none |
+| test-mode swing on the pins (`test_switch.swing_pct`) | >= 90 % | 99.96 | 99.92 | 99.97 | none |
+| monitor draw below 0.9 V on 30 mV/us, 0.15 and 0.3 V/us store ramps (`store_ramp.monitor_ua`) | <= 0.5 uA | 0.316 | 0.367 | 0.466 | none |
+| clamp draw below 0.9 V, same ramps (`store_ramp.clamp_ua`) | <= 0.5 uA | 0.215 | 0.225 | 0.242 | none |
+| load switch draw below 0.9 V, same ramps (`store_ramp.load_switch_ua`) | <= 0.5 uA | 0.0050 | 0.0082 | 0.0096 | none |
 
-| monitor draw below 0.9 V, store ramps of 30 mV/us, 0.15 and 0.3 V/us (`store_ramp.monitor_ua`) | <= 0.5 uA | 0.316 | 0.366 | 0.467 | sim |
-| clamp draw below 0.9 V, same ramps (`store_ramp.clamp_ua`) | <= 0.5 uA | 16.4 | 1.92 | 21.6 | sim |
-| load switch draw below 0.9 V, same ramps (`store_ramp.load_switch_ua`) | <= 0.5 uA | 0.0050 | 0.0082 | 0.0096 | sim |
+## Layout
 
-Rows not built yet (the real-number model, the sequencer's logic benches and
-flow, the drawn and extracted rectifier) stand in `signoff/pending`.
-The CI run of the previous version's benches took 2,497 s (42 minutes) on 8 cores,
-over its 30-minute aim; its longest bench was `testmode` at ff_hot, 36 minutes of
-CPU with the sequencer's 484 kit transistors (about 38 s a simulated microsecond).
-`testmode` now runs the sequencer's RTL through ngspice's d_cosim behind kit buffers
-on VDDT (537 to 751 s a corner, 12.8 to 14.2 s a simulated microsecond, signoff sim),
-and `sequencer_cells` runs the kit-cell netlist through test entry and switch
-opening at every corner (about 2 minutes each). `burst` took about 16 minutes.
-Six locked rows (load current, -15 dBm PCE, clamp, clamp phase margin, start-up)
-set the tester supply at every corner without a reason for benches that have no
-tester supply, so signoff stops before their decks; they stand in `signoff/pending`
-with the figures of `signoff sim` until the lock gives them a reason.
+`make layout` draws the rectifier's six-stage array with the kit's PCells
+(`layout/rectifier.py`, KLayout) into `build/layout/rectifier.gds`; the picture is
+`doc/rectifier_layout.png`. Each stage's A and B halves are mirror images, the RF
+buses run on the top metals from one end, and a substrate-tie ring surrounds the
+NMOS. `signoff/rectifier.toml` checks it alone (DRC, LVS, capacitance-only
+extraction and `rectifier_m15` at every corner) and `signoff/sucrect.toml` uses
+its extraction in the macro's benches. The other blocks are not drawn yet.
 
+![drawn rectifier](doc/rectifier_layout.png)
+
+## Run time
+
+The CI run took 1,606 s on 8 cores (26.8 minutes); signoff reports 1,464 s for
+the macro's benches and 126 s for the rectifier's. Its longest run, `burst` at tt, took 891 s of one core,
+under the 15 minutes a run that CI allows; `burst` starts late in signoff's order,
+so it sets the end of the run. The seconds of each sign-off run, one ngspice
+thread each, as `.ci/run` prints them (`scripts/bench_times.py`, from the run
+folders' times):
+
+| configuration | bench | runs | seconds a run (corner or sample) | sum, s |
+|---|---|---|---|---|
+| sucrect | trim | 48 | 15 to 51 each | 1402 |
+| sucrect | test_switch | 3 | ff_hot 410, ss_cold 453, tt 453 | 1316 |
+| sucrect | testmode | 3 | ff_hot 359, ss_cold 392, tt 371 | 1122 |
+| sucrect | harvest_m18 | 3 | ff_hot 357, ss_cold 359, tt 365 | 1080 |
+| sucrect | harvest_m15 | 3 | ff_hot 361, ss_cold 358, tt 358 | 1077 |
+| sucrect | burst | 1 | tt 891 | 891 |
+| sucrect | sequencer_cells | 3 | ff_hot 282, ss_cold 301, tt 295 | 878 |
+| sucrect | clamp | 3 | ff_hot 229, ss_cold 249, tt 248 | 727 |
+| sucrect | clamp_charged | 3 | ff_hot 230, ss_cold 232, tt 253 | 715 |
+| rectifier | rectifier_m15 | 3 | ff_hot 125, ss_cold 125, tt 123 | 373 |
+| sucrect | clamp_loop | 3 | ff_hot 71, ss_cold 70, tt 116 | 258 |
+| sucrect | startup | 3 | ff_hot 16, ss_cold 18, tt 17 | 51 |
+| sucrect | store_ramp | 3 | ff_hot 6, ss_cold 6, tt 5 | 17 |
+| sucrect | leakage | 1 | ff_hot 12 | 12 |
+| sucrect | quiescent | 1 | tt 3 | 3 |
+| sucrect | load_switch | 3 | ff_hot 1, ss_cold 1, tt 1 | 2 |
+| all | | 87 | | 9923 |
 
 ## Set-up
 
@@ -108,7 +140,9 @@ board match and writes `doc/stage_sweep.csv` and `doc/stage_sweep.png` (schemati
 pins loaded with an estimated 40 fF each for pad and test switch). For each N it
 finds the amplitude at which a match tuned to the chain's own input delivers the
 power that the chain absorbs at -18 dBm and a 1.0 V output, and reuses that match
-at -15 dBm and 0.6 V.
+at -15 dBm and 0.6 V. The table below comes from gear integration at 40 points a
+cycle and the stage as first sized; the script now uses the RF benches' method,
+and its rerun stands in `signoff/pending` (stage_sweep_rerun).
 
 | N | Rp (kohm) | Cin (pF) | Cin limit (pF) | match loss (%) | PCE -18 dBm (%) | PCE -15 dBm (%) | RF-off leak, ff_hot (nA) | 10 MHz test current (uA) |
 |---|---|---|---|---|---|---|---|---|
@@ -124,7 +158,7 @@ at -15 dBm and 0.6 V.
 
 Efficiency at -18 dBm peaks at three stages, but the RF-off leakage falls by about
 a factor of two for each stage added, because the store's 1.2 V is shared among
-them. The rectifier and the clamp share 100 nA at ff_hot, so we chose six stages:
+them. The rectifier and the clamp share 100 nA at ff_hot, so six stages were chosen:
 44 nA of leakage leaves room for the clamp, and six stages still give 27 % at
 -18 dBm (four times the 1.0 uA load) and 18 % at -15 dBm against the required 12 %.
 Seven or more stages gain little test-mode current and lose efficiency.
@@ -136,7 +170,8 @@ Seven or more stages gain little test-mode current and lose efficiency.
 | `cells/` | one subcircuit a file: `cpr_stage`, `rectifier`, `reference`, `divider`, `comparator`, `monitor`, `clamp`, `load_switch`, `test_switch`, `sucrect_core`, `sucrect`, and `test_sequencer_cosim` (the sequencer's RTL view for d_cosim) |
 | `rtl/` | `test_sequencer.sv` |
 | `benches/` | plain ngspice decks, the board (`board.inc`) and the measurement scripts run by signoff |
-| `scripts/` | board match, stage sweep, sequencer mapping |
-| `signoff/` | the sign-off configuration, its locked limits and the pending list |
+| `layout/` | the rectifier's layout script and the picture script |
+| `scripts/` | board match, stage sweep, crossings, sequencer mapping, run times of the sign-off runs |
+| `signoff/` | the two sign-off configurations (macro, drawn rectifier), their locked limits and the pending list |
 | `tests/` | pytest tests of the scripts, the RTL self-check, planted faults and test inputs |
-| `doc/` | design review, design notes, the stage sweep |
+| `doc/` | design review, design notes, the stage sweep, the crossings and the layout picture |
