@@ -959,3 +959,17 @@ earlier, so the committed step errs on the safe side of its 20 us limit, which
 it meets by 59 %. At 80 points a cycle the run would take about 32 minutes of a
 core, over the 15 minutes a run that CI allows, so the deck keeps 40 points and
 the difference stands in ``signoff/pending``.
+
+Stage sweep lost runs to a shared .spiceinit
+--------------------------------------------
+
+The first rerun of ``make sweep-stages`` at eight jobs stopped at five stages:
+one run read "Unknown model type psp103va" and printed no current. Every run
+copied the kit's ``.spiceinit`` into the stage's shared folder, and the copy
+truncates the file while another run in that folder is reading it, which then
+loads no device models. The script now writes ``.spiceinit`` once a folder, by
+rename.
+The rerun then completed (trapezoidal, 80 points a cycle, resized stage): six
+stages give 24.9 % at -18 dBm, 17.2 % at -15 dBm and 22.7 nA of RF-off leakage
+at ff_hot, against 27.1 %, 17.8 % and 44.1 nA in the first table (gear at 40
+points, first stage), so six stages stay the choice.

@@ -16,6 +16,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -129,7 +130,13 @@ def run_deck(path, lines):
         handle.write("\n".join(lines) + "\n")
     folder = os.path.dirname(path)
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    shutil.copy(f"{pdk}/ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
+    # Runs share the folder: a plain copy truncates .spiceinit while another run reads it,
+    # and that run then loads no device models. Write it once, by rename.
+    init = os.path.join(folder, ".spiceinit")
+    if not os.path.exists(init):
+        partial = f"{init}.{os.getpid()}.{threading.get_ident()}"
+        shutil.copy(f"{pdk}/ihp-sg13g2/libs.tech/ngspice/.spiceinit", partial)
+        os.replace(partial, init)
     env = dict(os.environ, PDK="ihp-sg13g2")
     result = subprocess.run(["ngspice", "-b", os.path.basename(path)], cwd=folder, env=env,
                             capture_output=True, text=True)

@@ -140,28 +140,28 @@ board match and writes `doc/stage_sweep.csv` and `doc/stage_sweep.png` (schemati
 pins loaded with an estimated 40 fF each for pad and test switch). For each N it
 finds the amplitude at which a match tuned to the chain's own input delivers the
 power that the chain absorbs at -18 dBm and a 1.0 V output, and reuses that match
-at -15 dBm and 0.6 V. The table below comes from gear integration at 40 points a
-cycle and the stage as first sized; the script now uses the RF benches' method,
-and its rerun stands in `signoff/pending` (stage_sweep_rerun).
+at -15 dBm and 0.6 V. Its RF runs integrate as the RF benches do (trapezoidal, 80
+points a cycle) on the stage as now sized; the plot needs matplotlib.
 
 | N | Rp (kohm) | Cin (pF) | Cin limit (pF) | match loss (%) | PCE -18 dBm (%) | PCE -15 dBm (%) | RF-off leak, ff_hot (nA) | 10 MHz test current (uA) |
 |---|---|---|---|---|---|---|---|---|
-| 2 | 52.79 | 0.06352 | 0.1473 | 47.21 | 23.27 | 34.81 | 5067 | 1.402 |
-| 3 | 22.79 | 0.07749 | 0.2012 | 34.53 | 40.47 | 31.29 | 652.8 | 2.934 |
-| 4 | 16.94 | 0.09293 | 0.2267 | 30.63 | 36.99 | 25.43 | 179.6 | 3.683 |
-| 5 | 15.46 | 0.1085 | 0.2354 | 29.49 | 31.33 | 19.48 | 78.57 | 3.963 |
-| 6 | 13.5 | 0.1249 | 0.2489 | 27.88 | 27.12 | 17.84 | 44.05 | 4.052 |
-| 7 | 11.86 | 0.1415 | 0.2628 | 26.39 | 23.46 | 16.27 | 28.5 | 4.091 |
-| 8 | 10.55 | 0.1581 | 0.2762 | 25.1 | 20.34 | 14.75 | 20.2 | 4.112 |
-| 9 | 11.5 | 0.1736 | 0.2663 | 26.04 | 17.08 | 13.08 | 15.23 | 4.125 |
-| 10 | 11.89 | 0.1892 | 0.2626 | 26.41 | 14.85 | 11.55 | 12 | 4.134 |
+| 2 | 48.8 | 0.05724 | 0.1514 | 45.93 | 25.38 | 34.81 | 4114 | 1.329 |
+| 3 | 22.67 | 0.06792 | 0.2016 | 34.45 | 40.37 | 31.65 | 417.2 | 2.97 |
+| 4 | 16.96 | 0.0804 | 0.2266 | 30.64 | 36.24 | 25.38 | 102.2 | 3.667 |
+| 5 | 16.27 | 0.09262 | 0.2305 | 30.12 | 29.7 | 19.06 | 42.02 | 3.778 |
+| 6 | 14.67 | 0.1053 | 0.2405 | 28.86 | 24.89 | 17.24 | 22.72 | 3.793 |
+| 7 | 13.02 | 0.1183 | 0.2527 | 27.45 | 20.83 | 15.57 | 14.39 | 3.801 |
+| 8 | 11.54 | 0.1316 | 0.2659 | 26.08 | 17.31 | 14 | 10.09 | 3.808 |
+| 9 | 10.78 | 0.1451 | 0.2737 | 25.34 | 14.2 | 12.45 | 7.572 | 3.813 |
+| 10 | 11.5 | 0.1582 | 0.2663 | 26.05 | 11.65 | 10.82 | 5.966 | 3.819 |
 
 Efficiency at -18 dBm peaks at three stages, but the RF-off leakage falls by about
 a factor of two for each stage added, because the store's 1.2 V is shared among
 them. The rectifier and the clamp share 100 nA at ff_hot, so six stages were chosen:
-44 nA of leakage leaves room for the clamp, and six stages still give 27 % at
--18 dBm (four times the 1.0 uA load) and 18 % at -15 dBm against the required 12 %.
-Seven or more stages gain little test-mode current and lose efficiency.
+23 nA of leakage leaves room for the clamp, and six stages still give 25 % at
+-18 dBm (several times the 1.0 uA load) and 17 % at -15 dBm against the required 12 %.
+Seven or more stages gain little test-mode current and lose efficiency. (Rerun of
+`make sweep-stages` at eight jobs, schematic stage chain at tt.)
 
 ## Layout of the project
 
