@@ -22,7 +22,8 @@ switch so that a 10 MHz square wave can power the macro without RF.
 ## Results
 
 Figures of the CI run of this version (`.ci/run` on a clean clone, commit 2840726),
-one `signoff run` of each configuration. Every bench that holds the rectifier
+one `signoff run` of each configuration; a rerun on commit 68d645b, after the
+stage sweep, gave the same figures. Every bench that holds the rectifier
 (harvest, leakage, clamp, clamp_charged, testmode, burst) runs its capacitance
 extraction from the drawn array; the other blocks are simulated from their
 schematics with junction areas. Worst value per corner; for trim, the range over
