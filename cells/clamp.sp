@@ -74,6 +74,8 @@ XTPB TB VP VSTORE VSTORE sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=
 * slope pair: thick-oxide NMOS on T8 against thin-oxide NMOS on T4, tail 4x the slope current
 * The threshold difference puts its knee near the level pair's without a settled VREF, which lags
 * the store on a cold start; the dead zone below keeps it out of the DC balance whatever the order.
+* XAB 12/1 um lowers the pair's knee: at 6/1 um a 0 dBm cold start peaked at 1.549 V at ff_hot
+* (hand-run ngspice, design notes, shunt clamp).
 XTB CSB TB VSS VSS sg13_hv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XAB DAB T8 CSB VSS sg13_hv_nmos w=12u l=1u as=4.08p ad=4.08p ps=24.7u pd=24.7u
 XBB DBB T4 CSB VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -569,6 +569,9 @@ from 0 V; from a store held at 1.2 V), unless a bench is named.
      - Cold 1.316, 1.230 and 1.422 V; ``clamp_loop`` 79.1 degrees at tt and
        70.3 at ff_hot (signoff sim).
      - The pair adds nothing to G at rest, so its knee no longer matters in DC.
+       With the thick-oxide input at 6/1 um in place of 12/1 um the cold start
+       peaked at 1.365, 1.269 and 1.549 V: the pair's knee sat too high at
+       ff_hot.
    * - Dead zone with a release: G pulled down by twice the multiplier's
        current while a comparator of its own sees the store under the knee
      - With a thin-oxide switch the knee moved to 1.51 V at tt; with a
