@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 JOBS ?= 4
 export TMPDIR ?= /tmp
 
-.PHONY: all test burst signoff pending sweep-stages layout layout-png clean crossings
+.PHONY: all test burst signoff pending sweep-stages layout layout-png clean crossings feed-table
 
 all: build/test_sequencer.sp build/test_sequencer.vvp layout
 
@@ -43,6 +43,11 @@ sweep-stages:
 # BLOCKS=clamp (or CASES=ff_0c) reruns a part and keeps the other lines of doc/crossings.csv
 crossings: build/test_sequencer.sp
 	$(PYTHON) scripts/crossings.py $(if $(BLOCKS),--blocks "$(BLOCKS)") $(if $(CASES),--cases "$(CASES)")
+
+# the extracted rectifier's -18 dBm output against held store voltage at each signed corner, for
+# clamp_m18 (about 10 minutes on 3 cores); rerun after a change to the rectifier, its layout or the board
+feed-table: layout
+	$(PYTHON) scripts/feed_table.py
 
 clean:
 	rm -rf build

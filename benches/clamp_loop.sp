@@ -8,16 +8,18 @@
 
 VST VSTORE 0 dc 1.3 ac 1
 vmc VSTORE VC 0
-XC VC VREF 0 clamp
+XC VC VREF PG 0 clamp
 XMON VSTORE 0 0 VSTORE PG VREF 0 monitor
 cpg PG 0 0.3p
 
-* the clamp's start-up node at rest, its slope bias at its standing level
-* At ss_cold the solver also returns a state with the multiplier nearly off and the taps off
-* their ratio, whatever the nodesets (design notes, shunt clamp), and the bench then stops.
-.nodeset v(xc.tb)=0.48 v(xc.x)=0
+* the start-up node and the ramp sink's diode at rest, the slope bias at its standing level
+* At ss_cold the operating point also finds a second solution, with the multiplier near a tenth of
+* its current and G high, that a DC sweep up from 1.0 V does not reach (design notes, shunt clamp);
+* the bench then stops.
+.nodeset v(xc.tb)=0.48 v(xc.x)=0 v(xc.rq)=0
 
-.option chgtol=1e-17 abstol=1e-14
+* The divider carries about 5 pA at ss_cold, against ngspice's default gmin of 1 pS on every node.
+.option chgtol=1e-17 abstol=1e-14 gmin=1e-15
 
 .control
 set num_threads=1

@@ -17,7 +17,7 @@ XWRF RFP RFN cparasitic c=3f
 * rectifier and clamp on the store, each through its own ammeter
 XR RFP RFN VR 0 rectifier
 vmr VSTORE VR 0
-XC VC VREF 0 clamp
+XC VC VREF PG 0 clamp
 vmc VSTORE VC 0
 XMON VSTORE 0 0 VSTORE PG VREF 0 monitor
 cpg PG 0 0.3p

@@ -12,7 +12,7 @@ vclamp vst vclamp 0
 vmon vst vmon 0
 vlsw vst vlsw 0
 
-xclamp vclamp vref 0 clamp
+xclamp vclamp vref pg 0 clamp
 xmon vmon 0 0 vmon pg vref 0 monitor
 xlsw vlsw vload pg 0 load_switch
 

@@ -1,19 +1,17 @@
 * clamp: active shunt clamp on the store
-* Level reference: the monitor's VREF against T4, 4/13 of the store. One amplifier, the level
-* pair, drives the shunt's gate G with picoamp outputs and sets the DC knee: 0.3 uA of shunt
-* current at 1.320 V (tt) and 1.368 V (ff_hot), 1 mA at 1.39 V and 1.46 V (signoff sim
-* clamp_loop, schematic); at ss_cold the bench finds no single operating point (design notes).
-* The bias-free fast path is the 20 fF from the store to G. A slope pair, whose tail is the
-* store's rise current, adds the speed that a 0 dBm start needs; a dead zone keeps it out of the
-* DC balance. There is no internal latch, but nothing discharges G fast: after a fast rise the
-* store sits up to 0.2 V under the knee for microseconds, and from a store held over the knee it
-* fell to 0.67 V at tt with 0 dBm arriving (design notes, shunt clamp).
-.subckt clamp VSTORE VREF VSS
+* The level amplifier compares T4, 4/13 of the store, with the monitor's VREF and sets the DC knee:
+* 0.3 uA of shunt current at 1.279 V at tt and 1.329 V at ff_hot, 1 mA at 1.357 and 1.389 V
+* (signoff sim clamp_loop, schematic), 1.20 V at ss_cold (DC sweep). Four rate-driven paths add the
+* speed that its sub-nanoamp outputs lack, each idle at rest, so that the loop's phase margin is
+* the level amplifier's: a rise amplifier on the same comparison, enabled by PG, pushes G up over
+* the knee and holds it down under it while the store rises; a threshold-difference slope pair
+* catches a 0 dBm start before VREF and PG are valid; a fall sink lets G go while the store falls;
+* a ramp sink holds G down on a rise from 0 V before any bias runs.
+.subckt clamp VSTORE VREF PG VSS
 
-* divider, 13 lv PMOS diodes in their own wells, taps T4 = 4/13 and T8 = 8/13
-* Every diode carries the same current at the same bias, so the taps divide the store while that
-* current stands above the leakage onto the taps (femtoamps at ss_cold: see design notes).
-* 2/0.5 um: 30 pA (tt) to 4 nA (ff_hot) at 1.2 V, well above the leakage onto the taps
+* divider, 13 lv PMOS diodes in their own wells, taps T4 = 4/13, T8 = 8/13, T10 = 10/13
+* 2/0.5 um: 5 pA (ss_cold) to 3 nA (ff_hot) at 1.2 V. At ss_cold that is close to ngspice's default
+* gmin of 1 pS a node, so operating-point benches set gmin=1e-15.
 XD1 VSS VSS T1 T1 sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XD2 T1 T1 T2 T2 sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XD3 T2 T2 T3 T3 sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -27,73 +25,107 @@ XD10 T9 T9 T10 T10 sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XD11 T10 T10 T11 T11 sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XD12 T11 T11 T12 T12 sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XD13 T12 T12 VSTORE VSTORE sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 120, 150 and 150 fF in the string's ratio, so the taps follow fast edges
-XCT1 VSTORE T8 cap_cmim w=8.94u l=8.94u
+* caps in the string's ratio with the taps' gate loads counted, so ramps divide within 1 %
+XCT1 VSTORE T8 cap_cmim w=9.7u l=9.7u
 XCT2 T8 T4 cap_cmim w=10u l=10u
-XCT3 T4 VSS cap_cmim w=10u l=10u
+XCT3 T4 VSS cap_cmim w=9.86u l=9.86u
 
 * bias: thick-oxide beta multiplier, I = n*VT*ln(4)/RB
-* 2.2 nA at tt, 1.4 nA at ss_cold, 3.8 nA at ff_hot; thin-oxide devices here leaked more than
-* this at ff_hot
+* 2.2 nA at tt, 1.4 nA at ss_cold, 3.8 nA at ff_hot; it runs down to a 0.7 V store at ss_cold
 XMP1 VN VP VSTORE VSTORE sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMP2 VP VP VSTORE VSTORE sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMN1 VN VN VSS VSS sg13_hv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XMN2 VP VN NS VSS sg13_hv_nmos w=32u l=1u as=10.9p ad=10.9p ps=64.7u pd=64.7u
+XMN1 VN VN VSS VSS sg13_hv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMN2 VP VN NS VSS sg13_hv_nmos w=32u l=1u as=10.88p ad=10.88p ps=64.68u pd=64.68u
 XRB NS VSS VSS rhigh w=0.5u l=5000u b=0
-* start-up: X follows the store and XMS1 pulls VP down until VN turns XMS2 on
-* 0.3/10 um keeps the start-up kick under 0.1 uA on a 0.3 V/us store ramp
-XMS1 VP X VSS VSS sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMS2 X VN VSS VSS sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* thin-oxide PMOS at V/13 of gate drive (T12), so X has a defined level in DC; XMS2 overrides it
-* by far once VN is up. At ss_cold its current is so small that the DC solver also finds the
-* multiplier nearly off (design notes).
-XMS3 X T12 VSTORE VSTORE sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* start-up: X is high while VN is low and drives charge into VN through the follower XMS1, which
+* turns itself off once VN passes X less a threshold. The follower limits the kick through RB;
+* pulling VP down instead flooded every VP mirror and blinded the slope pair on a 0 dBm start.
+XMS1 VSTORE X VN VSS sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 16/0.5 um holds X low at ff_hot up to a 1.5 V store against XMS3
+XMS2 X VN VSS VSS sg13_hv_nmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+* pull-up on T10 for slow ramps, kick through 20 fF for fast ones
+XMS3 X T10 VSTORE VSTORE sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XCK VSTORE X cap_cmim w=3.65u l=3.65u
 
-* level pair: T4 against VREF
-* tail 1/8 of the multiplier, outputs 1/8 of the pair: about 30 pA on G, so the loop's gain at
-* the knee stays low enough for phase margin at 0.3 uA of shunt current
-XTS CSS VN VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XAS DAS T4 CSS VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XBS DBS VREF CSS VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XPAS DAS DAS VSTORE VSTORE sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XSRS G DAS VSTORE VSTORE sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPBS DBS DBS VSTORE VSTORE sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XPCS NBS DBS VSTORE VSTORE sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XNBS NBS NBS VSS VSS sg13_hv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XSKS G NBS VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* level amplifier: T4 against VREF, PMOS input for headroom at a low store
+* tail 1/8 of the multiplier and 1:1 outputs, so the loop's zero from the 60 fF fast path stays
+* under its crossing at 0.3 uA of shunt current
+XTS CSS VP VSTORE VSTORE sg13_hv_pmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XAS DAS T4 CSS CSS sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XBS DBS VREF CSS CSS sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* store under the knee: the T4 side sinks G through one mirror
+XNAS DAS DAS VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSKS G DAS VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* store over the knee: the VREF side sources into G
+XNBS DBS DBS VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNCS PCS DBS VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPCS PCS PCS VSTORE VSTORE sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSRS G PCS VSTORE VSTORE sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* slope bias TB: the rise current through the 80 fF MIM into a thick-oxide diode
-XCS VSTORE TB cap_cmim w=7.3u l=7.3u
+* rise amplifier: the same comparison, with a tail of 4x the rise current through 240 fF less 1.5x
+* the multiplier, so it is off at rest and on from about 6 mV/us of rise
+* a standing quarter of the multiplier keeps TR awake
+XCR VSTORE TR cap_cmim w=12.65u l=12.65u
+XRD TR TR VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRPB TR VP VSTORE VSTORE sg13_hv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XRT CTR TR VSS VSS sg13_hv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XRZ CTR VP VSTORE VSTORE sg13_hv_pmos w=1.5u l=2u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* PG gates the tail: VREF lags the store on a fast cold start, and PG stays low until it settles
+XREN CSR PG CTR VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 1/1 um thin oxide: a low threshold for a tail at VREF less one gate voltage, and little load on VREF
+XAR DAR T4 CSR VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XBR DBR VREF CSR VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* outputs 16x: over the knee G rises about five times faster than the store, under it G is held
+XPAR DAR DAR VSTORE VSTORE sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSRR G DAR VSTORE VSTORE sg13_hv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XPBR DBR DBR VSTORE VSTORE sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPCR NBR DBR VSTORE VSTORE sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNBR NBR NBR VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSKR G NBR VSS VSS sg13_hv_nmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+
+* slope bias TB: the rise current through 80 fF into a thick-oxide diode
+XCS VSTORE TB cap_cmim w=7.30u l=7.30u
 XTD TB TB VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * bleed, 1/8 of the multiplier: empties TB within tens of microseconds once the store stops
 XTBL TB VN VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* standing half of the multiplier's current into TB, so the slope pair wakes within about 0.1 V
-* of store rise from a settled store
+* standing half of the multiplier's current into TB, so the pair wakes within about 0.1 V of rise
 XTPB TB VP VSTORE VSTORE sg13_hv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * slope pair: thick-oxide NMOS on T8 against thin-oxide NMOS on T4, tail 4x the slope current
-* The threshold difference puts its knee near the level pair's without a settled VREF, which lags
-* the store on a cold start; the dead zone below keeps it out of the DC balance whatever the order.
-* XAB 12/1 um lowers the pair's knee: at 6/1 um a 0 dBm cold start peaked at 1.549 V at ff_hot
-* (hand-run ngspice, design notes, shunt clamp).
-XTB CSB TB VSS VSS sg13_hv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XAB DAB T8 CSB VSS sg13_hv_nmos w=12u l=1u as=4.08p ad=4.08p ps=24.7u pd=24.7u
+* The threshold difference puts its knee at 1.1 to 1.2 V without VREF; the dead zone keeps it off
+* below about 12 mV/us, so it acts on 0 dBm starts and not on weak RF or the burst.
+XTB CSB TB VSS VSS sg13_hv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XAB DAB T8 CSB VSS sg13_hv_nmos w=12u l=1u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 XBB DBB T4 CSB VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* dead zone: each side's current source, 3x the multiplier, covers the standing tail (2x), so only
-* a rising store reaches G and the pair adds nothing to the loop at rest
+* dead zone: each side's current source, 3x the multiplier, covers the standing tail (1.5x)
 XZA DAB VP VSTORE VSTORE sg13_hv_pmos w=3u l=2u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XZB DBB VP VSTORE VSTORE sg13_hv_pmos w=3u l=2u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * outputs 8x the excess: A pulls G up above the knee, B holds G down under it
 XPAB DAB DAB VSTORE VSTORE sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSRB G DAB VSTORE VSTORE sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XSRB G DAB VSTORE VSTORE sg13_hv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XPBB DBB DBB VSTORE VSTORE sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPCB NBB DBB VSTORE VSTORE sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNBB NBB NBB VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XSKB G NBB VSS VSS sg13_hv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XSKB G NBB VSS VSS sg13_hv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* fast path, 20 fF: couples the store's rise onto G and gives the loop its zero
-XCC VSTORE G cap_cmim w=3.65u l=3.65u
-* shunt, thick oxide: it cannot conduct while the store is below its threshold, whatever G does,
-* and leaks picoamps; 14/0.45 um sinks 0.7 mA at 1.4 V on the gate (ss_cold)
-XSH VSTORE G VSS VSS sg13_hv_nmos w=14u l=0.45u as=4.76p ad=4.76p ps=28.7u pd=28.7u
+* fall sink: 4x the fall current through 100 fF less 1.5x the multiplier, 4x onto G
+XCF VSTORE FD cap_cmim w=8.16u l=8.16u
+XFD FD FD VSTORE VSTORE sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XFS FD VN VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XFM FN FD VSTORE VSTORE sg13_hv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XFZ FN VN VSS VSS sg13_hv_nmos w=12u l=1u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XFND FN FN VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XFK G FN VSS VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* ramp sink: a rising store holds G down through 75 fF before any bias runs, where the PMOS
+* outputs' wells couple G to the store
+XCQ VSTORE RQ cap_cmim w=7.07u l=7.07u
+XQD RQ RQ VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XQK G RQ VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* fast path, 60 fF: the loop's zero
+XCC VSTORE G cap_cmim w=6.32u l=6.32u
+* shunt, thick oxide: it cannot conduct while the store is below its threshold and leaks picoamps;
+* 14/0.45 um sinks 0.7 mA at 1.4 V on the gate (ss_cold)
+XSH VSTORE G VSS VSS sg13_hv_nmos w=14u l=0.45u as=4.76p ad=4.76p ps=28.68u pd=28.68u
 .ends clamp

@@ -28,7 +28,7 @@ XCVDT VDDT VSS cparasitic c=30f
 * blocks
 XRECT RFP RFN VSTORE VSS rectifier
 XMON VSTORE TRIM0 TRIM1 TRIM2 PG VREF VSS monitor
-XCLAMP VSTORE VREF VSS clamp
+XCLAMP VSTORE VREF PG VSS clamp
 XLSW VSTORE VLOAD PG VSS load_switch
 XTSW TDRV RFP RFN SW_EN VDDT VSS test_switch
 

@@ -533,14 +533,23 @@ the PG edges; in the same sample VREF moves by 0.5 mV and PG falls once.
 Shunt clamp
 -----------
 
-The first clamp held the store at 1.07 to 1.15 V after a 0 dBm start, under its
-DC knee of about 1.2 V, and drew up to 10.6 uA on the 30 mV/us store ramp: its
-internal state decided where it clamped. The clamp now has a level pair on VREF,
-which alone sets the DC knee through picoamp outputs on the shunt's gate G, the
-20 fF fast path from the store to G, and a slope pair whose tail is the store's
-rise current through 80 fF. Five designs were tried on the way; the runs are
-hand-run ngspice of the clamp and monitor on a 100 pF store fed by 100 uA (cold:
-from 0 V; from a store held at 1.2 V), unless a bench is named.
+The clamp's level amplifier on VREF and T4 sets the DC knee; a rise amplifier on
+the same comparison (enabled by PG), a threshold-difference slope pair for 0 dBm
+starts, a fall sink and a ramp sink move G at the store's rate and are idle at
+rest, so the loop's phase margin is the level amplifier's with the 60 fF fast
+path. The runs below are hand-run ngspice of the store side (monitor, clamp, load
+switch, pads and wire loads, 100 pF, 1 Mohm, mid trim code) fed by a table of the
+extracted rectifier's -18 dBm output, the method of ``clamp_m18``, unless a bench
+is named.
+
+The clamp of the previous design failed in ordinary use at -18 dBm. At ff_hot the
+store rose to 1.740 V from a discharged store: on a rise of about 20 mV/us only the
+level pair's picoamp outputs and the 20 fF path moved G, a few mV/us, and the slope
+pair stayed in its dead zone. At ss_cold, after 300 uA for 5 us, the store sat at
+0.974 V with power-good low 400 us later: the beta multiplier never started
+(VN 0.11 V), so nothing discharged G. The same failed start-up was the second DC
+state that ``clamp_loop`` met at ss_cold, and it gave the slow release listed
+before as clamp_release.
 
 .. list-table::
    :header-rows: 1
@@ -548,62 +557,50 @@ from 0 V; from a store held at 1.2 V), unless a bench is named.
    * - Attempt
      - Result
      - Cause
-   * - Slope pair on VREF
-     - Cold start clamped the store at about 0.85 V; with a release path the
-       peaks were 1.69, 2.27 and 5.4 V (tt, ss_cold, ff_hot).
-     - VREF lags the store on a cold start, so the pair saw the store far above
-       the knee.
-   * - Divider of rhigh (120 Mohm) in place of the diode string
-     - Converged in DC, but the taps settled in about 1 ms and the multiplier's
-       start-up failed.
-     - About 1 pF of model parasitic on each 3,393 um segment.
-   * - Slope pair armed from the level pair (an arm flag cut its standing bias
-       near the knee)
-     - ``clamp_charged`` 1.840 V at ff_hot from 1.4 V (signoff sim); with the
-       store driven by a current, ``clamp_loop`` found the slope pair acting in
-       DC at 1.288 V at tt, with 31.9 degrees.
-     - The flag left the slope pair unbiased within 50 mV under the knee, and
-       the pair's knee lies under the level knee at ss_cold.
-   * - Dead zone (adopted): the standing slope bias always on, each side's
-       output offset by 1.5 times that tail
-     - Cold 1.316, 1.230 and 1.422 V; ``clamp_loop`` 79.1 degrees at tt and
-       70.3 at ff_hot (signoff sim).
-     - The pair adds nothing to G at rest, so its knee no longer matters in DC.
-       With the thick-oxide input at 6/1 um in place of 12/1 um the cold start
-       peaked at 1.365, 1.269 and 1.549 V: the pair's knee sat too high at
-       ff_hot.
-   * - Dead zone with a release: G pulled down by twice the multiplier's
-       current while a comparator of its own sees the store under the knee
-     - With a thin-oxide switch the knee moved to 1.51 V at tt; with a
-       thick-oxide switch the loop had minus 12 degrees at 0.3 uA at ss_cold.
-     - The switch leaked as much as the level pair drives G with; at ss_cold
-       the comparator's threshold lay above the level knee and set the loop.
-       Removed.
+   * - Level amplifier at the full multiplier current, 250 fF fast path
+     - Phase margin 64 and 42 degrees (tt, ff_hot); weak peaks 1.49 to 1.56 V;
+       the clamp drew 15 uA at 0.83 V on a 0.3 V/us ramp at ss_cold.
+     - A linear path cannot move G 0.4 V within the store's last 130 mV at ff_hot
+       and keep its zero under the crossing; the large fast path lifts G with the
+       store before any bias runs.
+   * - Start-up that pulls VP down (1/2 um), kick through 20 fF
+     - The bias started at ss_cold, but 300 uA from 0 V peaked at 1.71 V at
+       ff_hot (1.40 V before).
+     - The kick flooded every VP mirror, and the slope pair's dead zone with
+       them, during the start.
+   * - Window pair on T4 and VREF with dead zones
+     - Weak peaks 1.52 to 1.77 V.
+     - Its output near the knee was a few nA: a pair on a 4/13 tap resolves
+       only about 15 mV at the tap.
+   * - Release while PG is low
+     - At ss_cold PG rose at 0.82 V after a fast start, which switched the
+       release off.
+     - PG follows a comparator that had not yet settled; removed.
+   * - Adopted: level amplifier at 1/8 of the multiplier, 60 fF; rise amplifier
+       with a tail of 4x the rise current less a fixed 1.5x; follower kick into VN
+     - Weak peaks 1.245, 1.318 and 1.444 V; 1.159, 1.296 and 1.342 V 400 us after
+       the strong feed, PG high (ss_cold, tt, ff_hot; signoff sim clamp_m18).
+     - The rise amplifier gives G about five times the store's rise over the knee
+       and holds it down under the knee; the follower limits the kick through RB.
 
-After a fast rise G keeps its charge: from a store held at 1.2 V, 5 us after
-the peak the store sat at 1.12, 1.09 and 0.94 V (tt, ss_cold, ff_hot) while
-100 uA still flowed in, because only the level pair's picoamps discharge G
-(adopted design with its start-up PMOS gate on the store). The dip stays above
-the power-good falling threshold of about 0.9 V, by 36 mV at ff_hot. It is
-worse from a store above the knee: in ``clamp_charged`` at tt from a store held
-at 1.4 V, where the shunt already sinks about 1 mA, the store fell to 0.67 V
-within 0.4 us of its release with 0 dBm arriving (1.2 V start: 1.13 V; signoff
-sim, Cm 92 fF), because G stays up while the store falls. Power-good would drop
-there. A release fast enough for that, and one that does not set the loop, is
-not designed yet; it stands in ``signoff/pending``.
+Two further faults were found on the way. A narrow 0.25 um device in the rise
+amplifier's standing bias gave twice its ratio, so the amplifier conducted at rest
+and the phase margin fell to 22 degrees; the ratio devices are now 0.5 um wide.
+With a 4/2 um input on VREF the rise amplifier's gate load held VREF 2.7 % off its
+final level 20 us after a 40 us ramp at ss_cold (startup bench); the inputs on
+VREF are 1/1 um.
 
-At ss_cold ``clamp_loop`` finds no single operating point. In the ops of its
-bisection a second state appears: the multiplier nearly off (VN 0.10 to
-0.13 V against 0.465 V), the start-up node at 0.09 V, T4 26 mV under 4/13 of
-the store, and G between 0.6 and 1.2 V with the shunt on. At 0 C on the slow
-models the diode string and the bias carry femtoamps, at or under the
-leakage onto their nodes, so their DC levels are nearly free. Three attempts
-did not remove the state: the store driven by a current in place of the
-bisection (ops at 2.7 to 4.2 V at every corner), abstol 1e-18 and chgtol
-1e-19 (same state), and the start-up PMOS on T11 or T10 with a pull-down
-eight times wider (same state). The row stays pending at ss_cold; a divider
-and bias with real current there, without the rhigh parasitics above, is the
-fix to try next.
+At ss_cold a store pulled down by the shunt's own discharge dips to 0.665 V, under
+the 0.7 V where the clamp's bias holds, so it is back at 1.0 V only 329 us after the
+strong feed ends, against 12.6 us at tt and 7.1 us at ff_hot (signoff sim
+clamp_m18); this stays pending as clamp_release. The divider carries only about
+5 pA at ss_cold, close to ngspice's default gmin of 1 pS a node, so
+``clamp_loop`` sets gmin to 1e-15. Even so, an operating point found cold at
+ss_cold lands in a second solution with the multiplier near a tenth of its current
+and G high, which a DC sweep up from 1.0 V does not reach (the sweep's knee is at
+1.20 V with VN 0.465 V). Handing the sweep's node voltages to the operating point
+as nodesets did not keep it there, nor did skipping the direct Newton step
+(``noopiter``), so the phase margin at ss_cold stays pending.
 
 Integration method and step of the RF decks
 -------------------------------------------

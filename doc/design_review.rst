@@ -274,3 +274,9 @@ the covering run passed at the corners named.
      - The redesign of L2.
      - ``clamp_loop`` at every corner; ``harvest_m18`` at ss_cold
      - met at tt (79.1 degrees) and ff_hot (70.3 degrees), and harvest_m18 at ss_cold (3.51 uA, PG low) (CI run of commit 2840726); at ss_cold clamp_loop finds a second DC state, pending
+   * - L14
+     - Weak RF overshot to 1.74 V at ff_hot; at ss_cold the clamp's bias never started.
+     - blocks clamp rows
+     - PG-gated rise amplifier, follower start-up kick.
+     - ``clamp_m18``, ``startup``, every corner
+     - met; slow release at ss_cold pending

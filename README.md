@@ -30,8 +30,9 @@ schematics with junction areas. Worst value per corner; for trim, the range over
 16 mismatch samples. Rows that miss or are not built stand in `signoff/pending`,
 which CI prints. At ss_cold `harvest_m18` ran with power-good low, because its
 operating point converges there only by ngspice's transient fallback, which drops
-the bench's initial state; and the clamp has no fast release of its gate
-(design notes, shunt clamp). Both stand in `signoff/pending`.
+the bench's initial state; and at ss_cold the clamp releases its gate slowly once a
+strong feed has pulled the store under the 0.7 V where its bias holds (design notes,
+shunt clamp). Both stand in `signoff/pending`.
 
 | row (bench figure) | limit | tt | ss_cold | ff_hot | rectifier netlist |
 |---|---|---|---|---|---|
@@ -130,6 +131,14 @@ Each block's shortest bench at five cases beyond the signed corners, outside CI
 see the design notes, Crossings):
 
     make crossings
+
+The `clamp_m18` bench feeds the store side of the macro with the extracted
+rectifier's own -18 dBm output against held store voltage, a table at each
+signed corner in `benches/feed_m18.inc`; it is generated, and must be regenerated
+after a change to the rectifier, its layout or the board (about 10 minutes on
+3 cores):
+
+    make feed-table
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failing item stands in `signoff/pending`, which CI prints.
