@@ -169,9 +169,9 @@ cause is not found yet; the first suspect is the clamp's first cut at low store
 voltage. The row stands in ``signoff/pending``. With the sequencer as its RTL the
 run ends the same way (0.487 V at 55 us, signoff sim). The cause was the clamp,
 which drew up to 10.6 uA on the 30 mV/us ramp (``store_ramp``). With the clamp
-redesigned (shunt clamp, below) it draws at most 0.24 uA there, and the test
-drive raises power-good in 28.5, 30.2 and 27.8 us at tt, ss_cold and ff_hot
-(CI run of commit 2840726, extracted rectifier).
+redesigned (shunt clamp, below) it draws at most 0.42 uA there, and the test
+drive raises power-good in 28.6, 30.3 and 28.0 us at tt, ss_cold and ff_hot
+(CI run of commit d626035, extracted rectifier).
 
 Test-mode run time
 ------------------

@@ -56,7 +56,7 @@ listed in ``signoff/pending`` with its best figure), *not built* (listed in
      - Bias pumped by RF and bled away when RF stops; RF-off leakage recorded for
        each N. The stage's auxiliary diode refers to the switch's own node, which
        shares its DC level with the gate once RF stops (see design notes).
-     - ``leakage`` at ff_hot (65.8 nA, CI run of commit 2840726); sweep record
+     - ``leakage`` at ff_hot (81.7 nA, CI run of commit d626035); sweep record
      - met (schematic)
    * - 5
      - The reference settles slowly at ss_cold, so on a 40 us ramp PG rises below
@@ -75,8 +75,8 @@ listed in ``signoff/pending`` with its best figure), *not built* (listed in
      - Bias-free fast path (MIM from VSTORE to the shunt gate); the amplifier sets
        only the DC level.
      - ``clamp`` and ``clamp_loop`` at every corner
-     - clamp met at every corner (1.317, 1.227, 1.393 V); phase margin met at tt
-       and ff_hot, no figure at ss_cold, pending (CI run of commit 2840726)
+     - clamp met at every corner (1.305, 1.216, 1.420 V); phase margin met at tt
+       and ff_hot, no figure at ss_cold, pending (CI run of commit d626035)
    * - 7
      - A store precharged to 1.0 V lies inside the hysteresis, so PG comes up in
        whatever state the operating point picks.
@@ -111,7 +111,7 @@ listed in ``signoff/pending`` with its best figure), *not built* (listed in
        sequencer cells left out of RF decks; no step forced below a fortieth of a
        cycle.
      - ``burst`` at tt; run times in the README
-     - met at tt, 7.39 us (CI run of commit 2840726); testmode runs 359 to 392 s a corner (README)
+     - met at tt, 7.35 us (CI run of commit d626035); testmode runs 537 to 664 s a corner (README)
    * - 11
      - 100 ohm of lv PMOS leaks 57 to 68 nA at ff, 70 C against 50 nA.
      - minor
@@ -133,7 +133,7 @@ listed in ``signoff/pending`` with its best figure), *not built* (listed in
      - blocks clamp row in duty-cycled use
      - A fast path that senses the store's level, not only its slope.
      - ``benches/clamp_charged.sp`` (stores settled at 1.0, 1.2 and 1.4 V with RF off)
-     - met at every corner, 1.458, 1.399 and 1.469 V (CI run of commit 2840726); the store falls
+     - met at every corner, 1.399, 1.399 and 1.472 V (CI run of commit d626035); the store falls
        far under the knee after a start over it, pending (clamp_release)
    * - 14
      - The extracted rows (load current, PCE, leakage) are judged only on the
@@ -160,7 +160,7 @@ listed in ``signoff/pending`` with its best figure), *not built* (listed in
      - ``clamp_loop`` sweeps the clamp current from 0.3 uA to 1 mA, a point a decade
        at least, and prints the smallest margin.
      - ``clamp_loop`` at every corner
-     - 79.1 degrees at tt and 70.3 at ff_hot; no figure at ss_cold, pending (CI run of commit 2840726)
+     - 72.6 degrees at tt and 69.1 at ff_hot; no figure at ss_cold, pending (CI run of commit d626035)
 
 Review of the first cut
 -----------------------
@@ -199,7 +199,7 @@ the covering run passed at the corners named.
        path, no latch, sizes with reasons (design notes, shunt clamp).
      - ``store_ramp`` (project row under 0.5 uA), ``testmode``, ``clamp``,
        ``clamp_charged`` at every corner
-     - met for the ramp draw (0.215, 0.225, 0.242 uA), test power-up (28.5, 30.2, 27.8 us) and the clamp rows at every corner (CI run of commit 2840726); the gate's slow release after an overshoot is pending (clamp_release)
+     - met for the ramp draw (0.415, 0.402, 0.389 uA), test power-up (28.6, 30.3, 28.0 us) and the clamp rows at every corner (CI run of commit d626035); the gate's slow release after an overshoot is pending (clamp_release)
    * - L3
      - The monitor drew 2.1 to 2.9 uA below 0.9 V on the same ramp.
      - risks test power-up at ss_cold
@@ -220,14 +220,14 @@ the covering run passed at the corners named.
      - Sequencer as RTL through d_cosim behind kit buffers in ``testmode``; the
        kit-cell netlist in ``sequencer_cells`` at every corner.
      - per-bench CPU table from the CI report (README)
-     - met: 1,606 s on 8 cores, longest run 891 s (CI run of commit 2840726, README)
+     - missed: 2,575 s on 8 cores, longest run 1,461 s (CI run of commit d626035, README)
    * - L6
      - PCE at -15 dBm stood 0.8 points over its limit at ss_cold before drawing.
      - risks the extracted PCE row
      - Stage devices resized for ss_cold; match checked on the extraction.
      - ``harvest_m15`` at every corner on the extracted rectifier;
        ``rectifier_m15``
-     - met: 16.68, 15.03 and 18.19 % on the extracted rectifier (CI run of commit 2840726)
+     - met: 16.67, 15.03 and 18.17 % on the extracted rectifier (CI run of commit d626035)
    * - L7
      - A review state was marked met before its run existed.
      - minor
@@ -240,7 +240,7 @@ the covering run passed at the corners named.
      - Bench budgets from measured seconds a microsecond; clamp and burst stop
        once their figure is known.
      - per-bench CPU table (README)
-     - met: every run under 15 minutes of one core (CI run of commit 2840726, README)
+     - missed: burst took 1,461 s of one core (CI run of commit d626035, README)
    * - L9
      - The rectifier-alone row sat behind a match tuned for the macro's pins.
      - blocks the rectifier row
@@ -273,7 +273,7 @@ the covering run passed at the corners named.
      - blocks the phase-margin row
      - The redesign of L2.
      - ``clamp_loop`` at every corner; ``harvest_m18`` at ss_cold
-     - met at tt (79.1 degrees) and ff_hot (70.3 degrees), and harvest_m18 at ss_cold (3.51 uA, PG low) (CI run of commit 2840726); at ss_cold clamp_loop finds a second DC state, pending
+     - met at tt (72.6 degrees) and ff_hot (69.1 degrees), and harvest_m18 at ss_cold (3.51 uA, PG low) (CI run of commit d626035); at ss_cold clamp_loop finds a second operating-point solution, pending
    * - L14
      - Weak RF overshot to 1.74 V at ff_hot; at ss_cold the clamp's bias never started.
      - blocks clamp rows

@@ -21,9 +21,8 @@ switch so that a 10 MHz square wave can power the macro without RF.
 
 ## Results
 
-Figures of the CI run of this version (`.ci/run` on a clean clone, commit 2840726),
-one `signoff run` of each configuration; a rerun on commit 68d645b, after the
-stage sweep, gave the same figures. Every bench that holds the rectifier
+Figures of the CI run of this version (`.ci/run` on a clean clone, commit d626035),
+one `signoff run` of each configuration. Every bench that holds the rectifier
 (harvest, leakage, clamp, clamp_charged, testmode, burst) runs its capacitance
 extraction from the drawn array; the other blocks are simulated from their
 schematics with junction areas. Worst value per corner; for trim, the range over
@@ -36,31 +35,33 @@ shunt clamp). Both stand in `signoff/pending`.
 
 | row (bench figure) | limit | tt | ss_cold | ff_hot | rectifier netlist |
 |---|---|---|---|---|---|
-| load current, -18 dBm, store at 1.0 V (`harvest_m18.iload_ua`) | >= 1.0 uA | 4.23 | 3.51 | 4.81 | extracted |
-| PCE, -15 dBm, store at 0.6 V (`harvest_m15.pce_pct`) | >= 12 % | 16.68 | 15.03 | 18.19 | extracted |
-| PCE stretch (same figure) | >= 25 %, tt | 16.68 (unmet) | | | extracted |
+| load current, -18 dBm, store at 1.0 V (`harvest_m18.iload_ua`) | >= 1.0 uA | 4.22 | 3.51 | 4.80 | extracted |
+| PCE, -15 dBm, store at 0.6 V (`harvest_m15.pce_pct`) | >= 12 % | 16.67 | 15.03 | 18.17 | extracted |
+| PCE stretch (same figure) | >= 25 %, tt | 16.67 (unmet) | | | extracted |
 | rectifier alone, -15 dBm (`rectifier_m15.pce_pct`, `signoff/rectifier.toml`) | >= 12 % | 16.81 | 15.16 | 18.54 | extracted |
-| test power-up, 10 MHz drive, sequencer as RTL (`testmode.t_pg_us`) | <= 50 us | 28.49 | 30.23 | 27.78 | extracted |
+| test power-up, 10 MHz drive, sequencer as RTL (`testmode.t_pg_us`) | <= 50 us | 28.56 | 30.31 | 27.96 | extracted |
 | test sequence (`testmode.sequence_ok`) | 1 | 1 | 1 | 1 | extracted |
 | sequencer on kit cells (`sequencer_cells.sequence_ok`, `open_cycles`) | 1, 2 to 5 TCK cycles | 1, 3.37 | 1, 3.37 | 1, 3.36 | none |
-| burst power-up, -10 dBm, transistors (`burst.t_pg_us`) | <= 20 us, tt | 7.39 | | | extracted |
+| burst power-up, -10 dBm, transistors (`burst.t_pg_us`) | <= 20 us, tt | 7.35 | | | extracted |
 | rising threshold after trim, 16 samples (`trim.vth_rise_v`) | 0.95 to 1.05 V | 0.987 to 1.010 | 0.983 to 1.005 | 1.008 to 1.029 | none |
 | hysteresis, 16 samples (`trim.hysteresis_mv`) | 80 to 130 mV | 101.6 to 108.7 | 109.4 to 118.2 | 100.0 to 104.7 | none |
 | untrimmed threshold, mid code (stretch) | 0.95 to 1.05 V | 0.978 to 1.027 | 0.930 to 0.979 | 1.008 to 1.057 | none |
 | monitor quiescent, 1.0 V (`quiescent.iq_na`) | <= 200 nA, tt | 104.8 | | | none |
-| clamp, 0 dBm from 0 V (`clamp.vout_max_v`) | <= 1.5 V | 1.317 | 1.227 | 1.393 | extracted |
-| clamp, 0 dBm from stores at 1.0, 1.2, 1.4 V (`clamp_charged.vout_max_v`) | <= 1.5 V | 1.458 | 1.399 | 1.469 | extracted |
-| RF-off leakage, store at 1.2 V (`leakage.ileak_na`) | <= 100 nA, ff_hot | | | 65.8 | extracted |
-| clamp phase margin, 0.3 uA to 1 mA (`clamp_loop.phase_margin_deg`) | >= 45 deg | 79.1 | no figure (pending) | 70.3 | none |
-| start-up (`startup.settled`, `startup.pg_early_v`) | 1, <= 0.1 V | 1, 0.0056 | 1, 0.0056 | 1, 0.0111 | none |
+| clamp, 0 dBm from 0 V (`clamp.vout_max_v`) | <= 1.5 V | 1.305 | 1.216 | 1.420 | extracted |
+| clamp, 0 dBm from stores at 1.0, 1.2, 1.4 V (`clamp_charged.vout_max_v`) | <= 1.5 V | 1.399 | 1.399 | 1.472 | extracted |
+| RF-off leakage, store at 1.2 V (`leakage.ileak_na`) | <= 100 nA, ff_hot | | | 81.7 | extracted |
+| clamp phase margin, 0.3 uA to 1 mA (`clamp_loop.phase_margin_deg`) | >= 45 deg | 72.6 | no figure (pending) | 69.1 | none |
+| start-up (`startup.settled`, `startup.pg_early_v`) | 1, <= 0.1 V | 1, 0.0062 | 1, 0.0062 | 1, 0.0111 | none |
 | load switch (`load_switch.ron_ohm`, `ioff_na`, `t_close_us`) | <= 1 kohm, 50 nA, 0.1 us | 516, 0.183, 0.011 | 610, 0.00324, 0.014 | 418, 8.96, 0.0085 | none |
 | test switch off loss, -18 dBm, VDDT 0 V, EN low, high or floating (`test_switch.loss_m18_pct`) | <= 2 % | 0.093 | 0.066 | 0.264 | none |
 | test switch off loss, -10 and 0 dBm (`test_switch.loss_high_pct`) | <= 2 % | 0.165 | 0.100 | 0.357 | none |
 | test switch capacitance a pin (`test_switch.cpin_ff`) | <= 10 fF | 8.20 | 8.43 | 8.01 | none |
 | test-mode swing on the pins (`test_switch.swing_pct`) | >= 90 % | 99.96 | 99.92 | 99.97 | none |
 | monitor draw below 0.9 V on 30 mV/us, 0.15 and 0.3 V/us store ramps (`store_ramp.monitor_ua`) | <= 0.5 uA | 0.316 | 0.367 | 0.466 | none |
-| clamp draw below 0.9 V, same ramps (`store_ramp.clamp_ua`) | <= 0.5 uA | 0.215 | 0.225 | 0.242 | none |
+| clamp draw below 0.9 V, same ramps (`store_ramp.clamp_ua`) | <= 0.5 uA | 0.415 | 0.402 | 0.389 | none |
 | load switch draw below 0.9 V, same ramps (`store_ramp.load_switch_ua`) | <= 0.5 uA | 0.0050 | 0.0082 | 0.0096 | none |
+| store peak, -18 dBm from a discharged store, 1 Mohm (`clamp_m18.vout_max_v`) | <= 1.5 V | 1.318 | 1.245 | 1.444 | table of the extracted |
+| store 400 us after 300 uA for 5 us, -18 dBm on (`clamp_m18.vstore_400us_v`, `pg_high_400us`) | >= 1.0 V, PG high | 1.296, 1 | 1.159, 1 | 1.342, 1 | table of the extracted |
 
 ## Layout
 
@@ -76,32 +77,37 @@ its extraction in the macro's benches. The other blocks are not drawn yet.
 
 ## Run time
 
-The CI run took 1,606 s on 8 cores (26.8 minutes); signoff reports 1,464 s for
-the macro's benches and 126 s for the rectifier's. Its longest run, `burst` at tt, took 891 s of one core,
-under the 15 minutes a run that CI allows; `burst` starts late in signoff's order,
-so it sets the end of the run. The seconds of each sign-off run, one ngspice
+The CI run took 2,575 s on 8 cores (42.9 minutes), over the 30 minutes that CI aims
+at; signoff reports 2,361 s for the macro's benches and 189 s for the rectifier's.
+Every run took longer than in the run before it, 35 to 40 % for benches without
+the clamp (test_switch, trim, sequencer_cells) and 60 to 70 % for the macro's RF
+benches, whose clamp grew from 55 to 75 devices, so part of the rise was the
+machine's. Its longest run, `burst` at tt, took 1,461 s of one core, over the 15
+minutes a run that the plan allows and within the bench's own 40-minute limit;
+`burst` starts late in signoff's order, so it sets the end of the run. The seconds of each sign-off run, one ngspice
 thread each, as `.ci/run` prints them (`scripts/bench_times.py`, from the run
 folders' times):
 
 | configuration | bench | runs | seconds a run (corner or sample) | sum, s |
 |---|---|---|---|---|
-| sucrect | trim | 48 | 15 to 51 each | 1402 |
-| sucrect | test_switch | 3 | ff_hot 410, ss_cold 453, tt 453 | 1316 |
-| sucrect | testmode | 3 | ff_hot 359, ss_cold 392, tt 371 | 1122 |
-| sucrect | harvest_m18 | 3 | ff_hot 357, ss_cold 359, tt 365 | 1080 |
-| sucrect | harvest_m15 | 3 | ff_hot 361, ss_cold 358, tt 358 | 1077 |
-| sucrect | burst | 1 | tt 891 | 891 |
-| sucrect | sequencer_cells | 3 | ff_hot 282, ss_cold 301, tt 295 | 878 |
-| sucrect | clamp | 3 | ff_hot 229, ss_cold 249, tt 248 | 727 |
-| sucrect | clamp_charged | 3 | ff_hot 230, ss_cold 232, tt 253 | 715 |
-| rectifier | rectifier_m15 | 3 | ff_hot 125, ss_cold 125, tt 123 | 373 |
-| sucrect | clamp_loop | 3 | ff_hot 71, ss_cold 70, tt 116 | 258 |
-| sucrect | startup | 3 | ff_hot 16, ss_cold 18, tt 17 | 51 |
-| sucrect | store_ramp | 3 | ff_hot 6, ss_cold 6, tt 5 | 17 |
-| sucrect | leakage | 1 | ff_hot 12 | 12 |
-| sucrect | quiescent | 1 | tt 3 | 3 |
-| sucrect | load_switch | 3 | ff_hot 1, ss_cold 1, tt 1 | 2 |
-| all | | 87 | | 9923 |
+| sucrect | trim | 48 | 19 to 76 each | 1890 |
+| sucrect | harvest_m18 | 3 | ff_hot 601, ss_cold 609, tt 642 | 1852 |
+| sucrect | testmode | 3 | ff_hot 537, ss_cold 664, tt 625 | 1827 |
+| sucrect | harvest_m15 | 3 | ff_hot 609, ss_cold 605, tt 598 | 1813 |
+| sucrect | test_switch | 3 | ff_hot 553, ss_cold 618, tt 625 | 1796 |
+| sucrect | burst | 1 | tt 1461 | 1461 |
+| sucrect | sequencer_cells | 3 | ff_hot 426, ss_cold 457, tt 460 | 1344 |
+| sucrect | clamp_charged | 3 | ff_hot 426, ss_cold 416, tt 425 | 1267 |
+| sucrect | clamp | 3 | ff_hot 377, ss_cold 414, tt 408 | 1199 |
+| rectifier | rectifier_m15 | 3 | ff_hot 188, ss_cold 162, tt 165 | 515 |
+| sucrect | clamp_loop | 3 | ff_hot 170, ss_cold 97, tt 237 | 504 |
+| sucrect | clamp_m18 | 3 | ff_hot 83, ss_cold 86, tt 83 | 252 |
+| sucrect | startup | 3 | ff_hot 92, ss_cold 76, tt 74 | 243 |
+| sucrect | store_ramp | 3 | ff_hot 9, ss_cold 10, tt 10 | 29 |
+| sucrect | leakage | 1 | ff_hot 17 | 17 |
+| sucrect | quiescent | 1 | tt 4 | 4 |
+| sucrect | load_switch | 3 | ff_hot 1, ss_cold 1, tt 1 | 3 |
+| all | | 90 | | 16014 |
 
 ## Set-up
 
