@@ -67,6 +67,11 @@ if (vout_max_v lt 0) or (tpeak lt 0)
   echo "clamp_m18: the weak run gave no peak"
   quit 1
 end
+* a highest value in the last 10 us is a store still rising, not a peak
+if tpeak gt 390u
+  echo "clamp_m18: the store still rose at the end of the weak run"
+  quit 1
+end
 set peak = "$&vout_max_v"
 set speak = "$&tpeak"
 
