@@ -21,7 +21,7 @@ switch so that a 10 MHz square wave can power the macro without RF.
 
 ## Results
 
-Figures of the CI run of this version (`.ci/run` on a clean clone, commit d626035),
+Figures of the CI run of commit d626035 (`.ci/run` on a clean clone; later commits change only docs and a check in `clamp_m18`),
 one `signoff run` of each configuration. Every bench that holds the rectifier
 (harvest, leakage, clamp, clamp_charged, testmode, burst) runs its capacitance
 extraction from the drawn array; the other blocks are simulated from their
