@@ -1,7 +1,9 @@
 * clamp_charged: 0 dBm into the whole macro with the store settled at 1.0, 1.2 and 1.4 V, RF off
 * Each start holds the store at V0 through a bench switch for the operating point, which is the
-* macro settled with RF off; at t = 0 the switch opens and the carrier starts. The figure is the
-* highest store voltage over the three starts.
+* macro settled with RF off; at t = 0 the switch opens and the carrier starts. The figures are the
+* highest store voltage over the three starts, and the longest time from the carrier's start until
+* the store is at 1.0 V or more with PG high for 1 us: from 1.4 V the shunt starts near its 1 mA point
+* and pulls the store down until its gate follows.
 .include cells/rectifier.sp
 .include cells/monitor.sp
 .include cells/sucrect_core.sp
@@ -43,14 +45,15 @@ VHC HC 0 pwl(0 1 1n 0)
 
 .control
 set num_threads=1
-save v(VSTORE)
+save v(VSTORE) v(PG)
 let vout_max_v = -1
+let t_return_us = -1
 foreach vstart 1.0 1.2 1.4
   alterparam v0 = $vstart
   reset
   * the store crosses 1.45 V within 0.7 us from 1.0 V if nothing acts; pieces of 0.1 us from 0.2 us
   stop when time > 0.2u
-  tran 27.32p 4u 0 27.32p
+  tran 27.32p 22u 0 27.32p
   let vinit = v(VSTORE)[0]
   let vs0 = $vstart
   if abs(vinit - vs0) gt 0.01
@@ -83,11 +86,46 @@ foreach vstart 1.0 1.2 1.4
       resume
     end
   end
-  echo store from $vstart V: highest $&vmx V, $&vnow V at $&tend s
+  * then on in 0.5 us pieces until the store has been at 1.0 V or more with PG high for 1 us
+  let done = 0
+  while done eq 0
+    let tend = time[length(time)-1]
+    let good = (v(VSTORE) ge 1.0) * (v(PG) gt 0.5*v(VSTORE))
+    let gmin = -1
+    meas tran gmin min good > /dev/null
+    let tbad = 0
+    if good[length(time)-1] lt 0.5
+      let tbad = tend
+    else
+      if gmin lt 0.5
+        meas tran tbad when good=0.5 rise=last > /dev/null
+      end
+    end
+    if (tend - tbad ge 1u) or (tend gt 21.9u)
+      let done = 1
+    else
+      let tnext = tend + 0.5u
+      delete all
+      stop when time > $&tnext
+      resume
+    end
+  end
+  let tret = tbad * 1e6
+  let vlow = -1
+  meas tran vlow min v(VSTORE) from=2n to=$&tend > /dev/null
+  if vlow lt 0
+    echo a measure failed
+    quit 1
+  end
+  echo store from $vstart V: highest $&vmx V, lowest $&vlow V, back at 1.0 V with PG high after $&tret us
   if vmx gt vout_max_v
     let vout_max_v = vmx
   end
+  if tret gt t_return_us
+    let t_return_us = tret
+  end
 end
 echo "vout_max_v = $&vout_max_v"
+echo "t_return_us = $&t_return_us"
 .endc
 .end

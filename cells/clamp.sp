@@ -1,12 +1,13 @@
 * clamp: active shunt clamp on the store
 * The level amplifier compares T4, 4/13 of the store, with the monitor's VREF and sets the DC knee:
-* 0.3 uA of shunt current at 1.279 V at tt and 1.329 V at ff_hot, 1 mA at 1.357 and 1.389 V
-* (signoff sim clamp_loop, schematic), 1.20 V at ss_cold (DC sweep). Four rate-driven paths add the
+* 0.3 uA of shunt current at 1.280 V at tt and 1.332 V at ff_hot, 1 mA at 1.358 and 1.397 V
+* (signoff sim clamp_loop, schematic), 1.20 V at ss_cold (DC sweep). Rate-driven paths add the
 * speed that its sub-nanoamp outputs lack, each idle at rest, so that the loop's phase margin is
 * the level amplifier's: a rise amplifier on the same comparison, enabled by PG, pushes G up over
 * the knee and holds it down under it while the store rises; a threshold-difference slope pair
-* catches a 0 dBm start before VREF and PG are valid; a fall sink lets G go while the store falls;
-* a ramp sink holds G down on a rise from 0 V before any bias runs.
+* catches a 0 dBm start before VREF and PG are valid; a rise sink and a ramp sink hold G down while
+* the store rises from 0 V; a fall sink takes G down with the store. A release on PG's falling
+* edge empties G once the store has dropped under power-good's threshold.
 .subckt clamp VSTORE VREF PG VSS
 
 * divider, 13 lv PMOS diodes in their own wells, taps T4 = 4/13, T8 = 8/13, T10 = 10/13
@@ -108,7 +109,8 @@ XPCB NBB DBB VSTORE VSTORE sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u p
 XNBB NBB NBB VSS VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSKB G NBB VSS VSS sg13_hv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* fall sink: 4x the fall current through 100 fF less 1.5x the multiplier, 4x onto G
+* rise sink: 4x the current of FD's capacitance to ground less 1.5x the multiplier, 4x onto G.
+* FD follows the store through XFD and XCF, so this path acts while the store rises, not falls.
 XCF VSTORE FD cap_cmim w=8.16u l=8.16u
 XFD FD FD VSTORE VSTORE sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XFS FD VN VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -117,11 +119,47 @@ XFZ FN VN VSS VSS sg13_hv_nmos w=12u l=1u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 XFND FN FN VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XFK G FN VSS VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
+* fall sink: a falling store pulls FS down through 120 fF and the common-gate XFC, biased at a
+* quarter of the multiplier, carries that fall current; 2x of it, less a dead zone of four times
+* the multiplier, goes 4x onto G. A rise turns XFC off and goes into XFR. 120 fF, not more: a rise
+* at 0.3 V/us draws 36 nA from the store.
+XCFS VSTORE FS cap_cmim w=8.94u l=8.94u
+XFR FS FS VSS VSS sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XFSK FS VN VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 8/1 um at a quarter of the multiplier: FS rests tens of mV above ground
+XFC FP VN FS VSS sg13_hv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XFP FP FP VSTORE VSTORE sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XFM2 FO FP VSTORE VSTORE sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XFZ2 FO VN VSS VSS sg13_hv_nmos w=32u l=1u as=10.88p ad=10.88p ps=64.68u pd=64.68u
+XFOD FO FO VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XFK2 G FO VSS VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
 * ramp sink: a rising store holds G down through 75 fF before any bias runs, where the PMOS
 * outputs' wells couple G to the store
 XCQ VSTORE RQ cap_cmim w=7.07u l=7.07u
 XQD RQ RQ VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XQK G RQ VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* release: PG falls only once the store is under power-good's threshold, after a first start, and
+* there the shunt must let go whatever the bias does; under 0.7 V the multiplier and the hv mirrors
+* have no headroom left. PG's falling edge pulls KB under the store through 40 fF, XKP lifts K, and
+* XRL1 with XRL2 empty G while PG is low. PG does not fall on a first start, so K stays low there.
+XCKP PG KB cap_cmim w=5.16u l=5.16u
+* KB held at the store. Thin oxide, as a thick-oxide pull-up left KB low under 0.6 V on a ramp
+* from 0 V, where XKP then held K at the store and K drew 0.13 uA through XKR2; 0.15/2 um, as
+* 0.15/6 um still let KB lag on the 0.3 V/us ramp at ss_cold. Small gate area against tunnelling.
+XKBU KB VSS VSTORE VSTORE sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XKP K KB VSTORE VSTORE sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* K cleared while PG is high
+XKR1 K PG VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* K's decay; thick oxide, as a thin-oxide gate at the store leaked 13 nA at ff_hot
+XKR2 K VSTORE VSS VSS sg13_hv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* minimum inverter for XRL2
+XRIP PGN PG VSTORE VSTORE sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XRIN PGN PG VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* thick oxide at the bottom: blocks the thin-oxide device's leakage from G while PG is high
+XRL1 G K RL VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRL2 RL PGN VSS VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * fast path, 60 fF: the loop's zero
 XCC VSTORE G cap_cmim w=6.32u l=6.32u

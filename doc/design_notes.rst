@@ -535,9 +535,10 @@ Shunt clamp
 
 The clamp's level amplifier on VREF and T4 sets the DC knee; a rise amplifier on
 the same comparison (enabled by PG), a threshold-difference slope pair for 0 dBm
-starts, a fall sink and a ramp sink move G at the store's rate and are idle at
-rest, so the loop's phase margin is the level amplifier's with the 60 fF fast
-path. The runs below are hand-run ngspice of the store side (monitor, clamp, load
+starts, a rise sink, a ramp sink and a fall sink move G at the store's rate and
+are idle at rest, so the loop's phase margin is the level amplifier's with the
+60 fF fast path; a release on PG's falling edge empties G once the store has
+dropped under power-good's threshold. The runs below are hand-run ngspice of the store side (monitor, clamp, load
 switch, pads and wire loads, 100 pF, 1 Mohm, mid trim code) fed by a table of the
 extracted rectifier's -18 dBm output, the method of ``clamp_m18``, unless a bench
 is named.
@@ -590,10 +591,7 @@ With a 4/2 um input on VREF the rise amplifier's gate load held VREF 2.7 % off i
 final level 20 us after a 40 us ramp at ss_cold (startup bench); the inputs on
 VREF are 1/1 um.
 
-At ss_cold a store pulled down by the shunt's own discharge dips to 0.665 V, under
-the 0.7 V where the clamp's bias holds, so it is back at 1.0 V only 329 us after the
-strong feed ends, against 12.6 us at tt and 7.1 us at ff_hot (signoff sim
-clamp_m18); this stays pending as clamp_release. The divider carries only about
+The divider carries only about
 5 pA at ss_cold, close to ngspice's default gmin of 1 pS a node, so
 ``clamp_loop`` sets gmin to 1e-15. Even so, an operating point found cold at
 ss_cold lands in a second solution with the multiplier near a tenth of its current
@@ -601,6 +599,117 @@ and G high, which a DC sweep up from 1.0 V does not reach (the sweep's knee is a
 1.20 V with VN 0.465 V). Handing the sweep's node voltages to the operating point
 as nodesets did not keep it there, nor did skipping the direct Newton step
 (``noopiter``), so the phase margin at ss_cold stays pending.
+
+Clamp held the store under power-good after a strong feed
+--------------------------------------------------------
+
+When a 0 dBm carrier stopped for a microsecond and came back, or reached a store
+settled at 1.4 V, the previous clamp held the store far under power-good's
+threshold with 0 dBm on at ff_hot and tt. In ``clamp_charged``'s start from 1.4 V
+at ff_hot the store fell to 0.577 V within 0.5 us and was at 0.74 V 6 us later, G
+at 0.73 V (hand run of the generated deck, schematic clamp). Nothing took G down
+while the store fell. The network that was meant to do so senses the capacitance
+of its node FD to ground, not its 100 fF from the store, so it acts on rises: in
+a 300 uA start from 0 V at ff_hot its output FN reached 0.19 V during the rise and
+stayed at or under 0 V through each fall (hand runs of the ``clamp_gap`` and
+``clamp_m18`` decks). Under 0.7 V the level amplifier's mirrors have no headroom
+left either. The network stays, described as the rise sink that it is.
+
+The clamp now has a fall sink: 120 fF from the store into the source of a
+common-gate device biased at a quarter of the multiplier, whose current, doubled
+and less a dead zone of four times the multiplier, goes 4x onto G. At rest its
+output is in the dead zone, so the phase margin is unchanged. A release on PG's
+falling edge empties G once the store has dropped under power-good's threshold:
+PG's edge pulls a node under the store through 40 fF, and a thin-oxide PMOS lifts
+the release gate until PG rises again. After 300 uA for 5 us from a discharged
+store with -18 dBm on (``signoff sim clamp_m18``, schematic clamp) the store dips
+to 1.003, 0.873 and 0.714 V at ff_hot, tt and ss_cold and is back at 1.0 V 0,
+4.6 and 11.6 us after the feed ends (the previous clamp: 0.665 V at ss_cold; 7.1,
+12.6 and 329 us). Where -18 dBm has first held the store
+at the knee for 400 us, the same feed leaves the store at or above 1.03 V at tt
+and ff_hot; at ss_cold the store dips to 0.855 V, is over 1.0 V again within 7 us,
+then sags to 0.953 V while the level amplifier takes G down at a fraction of a
+millivolt a microsecond, and is at 1.0 V for good 98.6 us after the feed ends, PG
+high throughout (hand run of the ``clamp_m18`` deck with the feed at 400 us). This
+stays pending as clamp_release.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+     - Cause
+   * - Release gated by the monitor's ready node, brought out as a new output
+     - PG never rose; the store reached 1.95 V (store-side run, 300 uA)
+     - The gate load slowed the ready node, which rises on one bias current.
+   * - Release gated by the comparator output and armed by PG
+     - Thin-oxide bottom device: 1.84 V under -18 dBm at ff_hot. Thick oxide: the
+       comparator output stayed high at 0.70 V at tt and ss_cold.
+     - Thin-oxide leakage beat the level amplifier's 0.5 nA; the reference sags
+       with the store.
+   * - Fall trigger from a held copy of the store
+     - Never fired; with a pull-down gate on tap T8, 1.615 V at ff_hot under 300 uA
+     - The held node drained through the trigger's subthreshold current; the gate
+       upset the tap ratio.
+   * - Kicker pulling a node under ground through 250 fF
+     - 2.57 V after 400 us of -18 dBm at ff_hot
+     - A thin-oxide device's leakage lost the knee.
+   * - Release kicked from PG's inverse through 40 fF, thin-oxide decay device
+     - RF-off leakage 95.0 nA at ff_hot (81.7 nA before)
+     - The decay device's 3 um2 gate at the store tunnelled 13 nA.
+   * - Release kicked from PG, thick-oxide pull-up on the kicked node
+     - Clamp ramp draw 0.521 uA at ff_hot (``store_ramp``)
+     - Under 0.6 V the node stayed low, the release gate followed the store and
+       drew 0.13 uA through its decay device.
+   * - Common-gate fall sink straight onto G, gate on VN, 120 fF
+     - The store still dipped to 0.661 and 0.627 V at tt and ss_cold after the
+       strong feed
+     - After a rise its source node rests at 0.42 V, and the fall spends itself
+       bringing it down.
+   * - Fall sink with a standing bias, 4x then 4x, dead zone of twice the
+       multiplier
+     - At ff_hot the store ran to 2.13 V under the -18 dBm table
+     - The output node stayed in conduction after the fall and held G at 0 V.
+   * - Adopted: dead zone of four times the multiplier, 2x then 4x, 120 fF
+     - See above; phase margin 68.1 deg and RF-off leakage 87.8 nA at ff_hot, clamp
+       ramp draw 0.448 to 0.456 uA (``signoff sim``, schematic)
+     - Its 36 nA on a 0.3 V/us rise and the release's pull-up (0.15/2 um, as
+       0.15/6 um let the node lag at ss_cold) keep the ramp draw in its limit.
+
+Clamp overshoot from the knee
+-----------------------------
+
+0 dBm reaching a store that -18 dBm holds at the clamp's knee peaks at 1.548 V
+at ff_hot (``signoff sim clamp_knee``, schematic clamp; the previous clamp gave
+1.544 V), over the 1.5 V of the clamp's row; tt and ss_cold give 1.448 and
+1.343 V. From the knee the store rises about 0.6 V/us. The rise amplifier's
+tail follows the rise current through a diode, TR, which rides up with the store
+through 240 fF and needs about 0.15 V more before it carries that current, so the
+amplifier acts only after 0.2 us, when the store has passed 1.45 V; until then
+only the 60 fF path moves G (hand run of the ``clamp_knee`` deck at ff_hot). The
+tail's own node did not set the delay: biased at rest, it changed nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+     - Cause
+   * - Catch diode holding the tail node at a thick-oxide gate voltage
+     - 1.528 V (hand run from the same state); phase margin 21 deg at ff_hot
+     - At 0.44 V the catch left the pair slightly on behind 16x outputs.
+   * - 400 fF, a standing half of the multiplier, dead zone of 2.5x, catch
+     - 1.491, 1.406 and 1.297 V at ff_hot, tt, ss_cold; phase margin 26 and 32 deg
+       at ff_hot and tt, RF-off leakage 108.3 nA
+     - The standing 0.5 um device gave more than its ratio and left the tail on
+       at rest.
+   * - Tail biased at the multiplier, dead zones of 3x at the outputs
+     - 1.543 V at ff_hot; ``clamp_loop``'s operating point fell to ngspice's
+       transient fallback at 1 uA
+     - The diode delay above, not the tail node, sets the response.
+
+The row stays pending as clamp_knee_0dbm with its best figure; the README says
+under which input the clamp passes 1.5 V.
 
 Integration method and step of the RF decks
 -------------------------------------------

@@ -280,3 +280,15 @@ the covering run passed at the corners named.
      - PG-gated rise amplifier, follower start-up kick.
      - ``clamp_m18``, ``startup``, every corner
      - met; slow release at ss_cold pending
+   * - L15
+     - A carrier that stopped and returned left the store near 0.6 V, G high; the fall sink acted on rises.
+     - blocks the power-good rows
+     - Fall sink with gain and a dead zone; release on PG's falling edge.
+     - ``clamp_gap``, ``clamp_charged``, ``clamp_m18``
+     - met at every corner (signoff sim, schematic clamp)
+   * - L16
+     - 0 dBm reaching a store held at the knee peaks at 1.548 V at ff_hot.
+     - blocks the clamp row at ff_hot
+     - Three rise-amplifier changes; none met 1.5 V and kept the phase margin.
+     - ``clamp_knee``
+     - pending

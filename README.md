@@ -5,9 +5,11 @@ microcontroller on IHP SG13G2. An off-chip series-coil L-match lifts the antenna
 signal into a six-stage modified-gate cross-coupled charge pump (CC-CPR) that
 charges an off-chip store on VSTORE. A power-good monitor with a trimmed threshold
 raises PG once the store passes 1.0 V, and PG closes a PMOS load switch from VSTORE
-to VLOAD. An active shunt clamp keeps the store at or below 1.5 V. For production
-test, a small SystemVerilog sequencer on the tester's 1.2 V supply closes a test
-switch so that a 10 MHz square wave can power the macro without RF.
+to VLOAD. An active shunt clamp keeps the store at or below 1.5 V, except at ff_hot
+when 0 dBm reaches a store that -18 dBm has held at the clamp's knee, where the
+store peaks at 1.548 V (pending). For production test, a small SystemVerilog
+sequencer on the tester's 1.2 V supply closes a test switch so that a 10 MHz square
+wave can power the macro without RF.
 
 ```
  floating 50R source --- Lm (Q = 50) ---+--- RFP ---+------------------------+
@@ -29,9 +31,12 @@ schematics with junction areas. Worst value per corner; for trim, the range over
 16 mismatch samples. Rows that miss or are not built stand in `signoff/pending`,
 which CI prints. At ss_cold `harvest_m18` ran with power-good low, because its
 operating point converges there only by ngspice's transient fallback, which drops
-the bench's initial state; and at ss_cold the clamp releases its gate slowly once a
-strong feed has pulled the store under the 0.7 V where its bias holds (design notes,
-shunt clamp). Both stand in `signoff/pending`.
+the bench's initial state. After 300 uA for 5 us with -18 dBm on, the store falls under
+power-good's threshold at tt and ss_cold and stays above 1.0 V at ff_hot; the figures
+in the table hold for a start from 0 V, and a store that weak RF has held at the
+clamp's knee returns more slowly at ss_cold, 98.6 us after the feed ends (hand run,
+design notes). At ff_hot 0 dBm reaching a store held at the knee passes 1.5 V. These
+stand in `signoff/pending`.
 
 | row (bench figure) | limit | tt | ss_cold | ff_hot | rectifier netlist |
 |---|---|---|---|---|---|
