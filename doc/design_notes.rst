@@ -598,7 +598,9 @@ ss_cold lands in a second solution with the multiplier near a tenth of its curre
 and G high, which a DC sweep up from 1.0 V does not reach (the sweep's knee is at
 1.20 V with VN 0.465 V). Handing the sweep's node voltages to the operating point
 as nodesets did not keep it there, nor did skipping the direct Newton step
-(``noopiter``), so the phase margin at ss_cold stays pending.
+(``noopiter``). With the fall sink and the release the bisection at ss_cold now
+finds no point carrying 0.3 uA (11.5 nA at 1.152 V, G 0.023 V, VN 0.465 V;
+``signoff sim clamp_loop``), so the phase margin at ss_cold stays pending.
 
 Clamp held the store under power-good after a strong feed
 --------------------------------------------------------
@@ -874,12 +876,17 @@ bounds only its first 1.5 us; its own 8 us bound holds after that.
 The second run (``make crossings BLOCKS="clamp sequencer_cells"``, then
 ``BLOCKS=rectifier``) took the clamp with the dead-zone slope pair, the
 sequencer bench with ``chgtol=1e-17 abstol=1e-14``, and the resized stage on
-its extraction with the board's Cm at 92 fF (the clamp's lines are from Cm
-105 fF). 71 of 72 figures now pass: the clamp peaks at 1.250 to 1.376 V, the
+its extraction with the board's Cm at 92 fF. 71 of 72 figures passed: the clamp
+of that time peaked at 1.250 to 1.376 V (with Cm 105 fF), the
 sequencer runs through at ss_bcs with 3.37 cycles, and the rectifier reads
 15.33 % at ss_bcs (15.33 to 17.96 % over the five cases). The monitor's draw
 at ff_70c_1v08 (232 nA against a row set at tt) stays listed in
 ``signoff/pending``.
+
+The third run (``make crossings BLOCKS=clamp`` on commit 32ea010) took the clamp
+with the fall sink and the release, with Cm at 92 fF: it peaks at 1.250 to
+1.409 V over the five cases (1.309 V at tt, the highest at ff_70c_1v08), all
+within 1.5 V. The clamp's lines in ``doc/crossings.csv`` are from this run.
 
 Rectifier short of margin at ss_cold
 ------------------------------------
