@@ -93,12 +93,22 @@ foreach vstart 1.0 1.2 1.4
     let good = (v(VSTORE) ge 1.0) * (v(PG) gt 0.5*v(VSTORE))
     let gmin = -1
     meas tran gmin min good > /dev/null
+    if gmin lt 0
+      echo "clamp_charged: a measure of the return failed"
+      quit 1
+    end
     let tbad = 0
     if good[length(time)-1] lt 0.5
       let tbad = tend
     else
       if gmin lt 0.5
+        * a failed measure leaves -1, which stops the run instead of reading as no wait
+        let tbad = -1
         meas tran tbad when good=0.5 rise=last > /dev/null
+        if tbad lt 0
+          echo "clamp_charged: a measure of the return failed"
+          quit 1
+        end
       end
     end
     if (tend - tbad ge 1u) or (tend gt 21.9u)

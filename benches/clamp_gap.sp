@@ -76,6 +76,10 @@ if (abs(temp_c) gt 0.5) and (abs(temp_c - 27) gt 0.5) and (abs(temp_c - 70) gt 0
   quit 1
 end
 let nend = length(time) - 1
+if time[nend] lt 20.99u
+  echo "clamp_gap: the state run stopped before 21 us"
+  quit 1
+end
 let vs_end = v(VSTORE)[nend]
 let vg_end = v(xdut.xclamp.g)[nend]
 let vpg_end = v(PG)[nend]
@@ -116,12 +120,22 @@ while done eq 0
   * the last instant at which the condition did not hold
   let gmin = -1
   meas tran gmin min good > /dev/null
+  if gmin lt 0
+    echo "clamp_gap: a measure of the return failed"
+    quit 1
+  end
   let tbad = 0
   if good[length(time)-1] lt 0.5
     let tbad = tend
   else
     if gmin lt 0.5
+      * a failed measure leaves -1, which stops the run instead of reading as no wait
+      let tbad = -1
       meas tran tbad when good=0.5 rise=last > /dev/null
+      if tbad lt 0
+        echo "clamp_gap: a measure of the return failed"
+        quit 1
+      end
     end
   end
   if tend - tbad ge 1u

@@ -72,6 +72,10 @@ if (abs(temp_c) gt 0.5) and (abs(temp_c - 27) gt 0.5) and (abs(temp_c - 70) gt 0
   quit 1
 end
 let nend = length(time) - 1
+if time[nend] lt 399.9u
+  echo "clamp_knee: the state run stopped before 400 us"
+  quit 1
+end
 let vs_end = v(VSTORE)[nend]
 let vg_end = v(xdut.xclamp.g)[nend]
 let vpg_end = v(PG)[nend]

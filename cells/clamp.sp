@@ -124,13 +124,18 @@ XFK G FN VSS VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * the multiplier, goes 4x onto G. A rise turns XFC off and goes into XFR. 120 fF, not more: a rise
 * at 0.3 V/us draws 36 nA from the store.
 XCFS VSTORE FS cap_cmim w=8.94u l=8.94u
+* rise clamp, thin oxide for a low clamp level
 XFR FS FS VSS VSS sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 2/1 um against the multiplier's 8/1 um: a quarter
 XFSK FS VN VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 8/1 um at a quarter of the multiplier: FS rests tens of mV above ground
 XFC FP VN FS VSS sg13_hv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* mirror 1:2
 XFP FP FP VSTORE VSTORE sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XFM2 FO FP VSTORE VSTORE sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* dead zone: 32/1 um, four times the multiplier, eight times the 2x standing current
 XFZ2 FO VN VSS VSS sg13_hv_nmos w=32u l=1u as=10.88p ad=10.88p ps=64.68u pd=64.68u
+* mirror 1:4 onto G
 XFOD FO FO VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XFK2 G FO VSS VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
@@ -144,11 +149,13 @@ XQK G RQ VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * there the shunt must let go whatever the bias does; under 0.7 V the multiplier and the hv mirrors
 * have no headroom left. PG's falling edge pulls KB under the store through 40 fF, XKP lifts K, and
 * XRL1 with XRL2 empty G while PG is low. PG does not fall on a first start, so K stays low there.
+* 40 fF against KB's few fF, so KB follows most of PG's swing
 XCKP PG KB cap_cmim w=5.16u l=5.16u
 * KB held at the store. Thin oxide, as a thick-oxide pull-up left KB low under 0.6 V on a ramp
 * from 0 V, where XKP then held K at the store and K drew 0.13 uA through XKR2; 0.15/2 um, as
 * 0.15/6 um still let KB lag on the 0.3 V/us ramp at ss_cold. Small gate area against tunnelling.
 XKBU KB VSS VSTORE VSTORE sg13_lv_pmos w=0.15u l=2u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* minimum size: K carries only XRL1's gate
 XKP K KB VSTORE VSTORE sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * K cleared while PG is high
 XKR1 K PG VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -157,7 +164,8 @@ XKR2 K VSTORE VSS VSS sg13_hv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=
 * minimum inverter for XRL2
 XRIP PGN PG VSTORE VSTORE sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XRIN PGN PG VSS VSS sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* thick oxide at the bottom: blocks the thin-oxide device's leakage from G while PG is high
+* thick oxide at the bottom: blocks the thin-oxide device's leakage from G while PG is high;
+* 2/1 and 4/0.5 um empty G's roughly 0.15 pF within tens of ns (estimate)
 XRL1 G K RL VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRL2 RL PGN VSS VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
