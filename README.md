@@ -7,7 +7,8 @@ charges an off-chip store on VSTORE. A power-good monitor with a trimmed thresho
 raises PG once the store passes 1.0 V, and PG closes a PMOS load switch from VSTORE
 to VLOAD. An active shunt clamp keeps the store at or below 1.5 V, except at ff_hot
 when 0 dBm reaches a store that -18 dBm has held at the clamp's knee, where the
-store peaks at 1.548 V (pending). For production test, a small SystemVerilog
+store peaks at 1.548 V (`clamp_knee` in the CI run below, schematic clamp,
+extracted rectifier; pending). For production test, a small SystemVerilog
 sequencer on the tester's 1.2 V supply closes a test switch so that a 10 MHz square
 wave can power the macro without RF.
 
@@ -23,7 +24,8 @@ wave can power the macro without RF.
 
 ## Results
 
-Figures of the CI run of commit 32ea010 (`.ci/run` on a clean clone; later commits change only docs),
+Figures of the CI run of commit f6a2ea9 (`.ci/run` on a clean clone; later commits change only
+docs; the run of commit 32ea010 gave the same figures),
 one `signoff run` of each configuration. Every bench that holds the rectifier
 (harvest, leakage, clamp, clamp_charged, clamp_gap, clamp_knee, testmode, burst)
 runs its capacitance extraction from the drawn array; the other blocks are
@@ -34,8 +36,9 @@ operating point converges there only by ngspice's transient fallback, which drop
 the bench's initial state. After 300 uA for 5 us with -18 dBm on, the store falls
 under power-good's threshold at tt and ss_cold and stays above 1.0 V at ff_hot; the figures
 in the table hold for a start from 0 V, and a store that weak RF has held at the
-clamp's knee returns more slowly at ss_cold, 98.6 us after the feed ends (hand run,
-design notes). At ff_hot 0 dBm reaching a store held at the knee passes 1.5 V. These
+clamp's knee returns more slowly at ss_cold, 98.6 us after the feed ends (hand run of the
+`clamp_m18` deck with the feed at 400 us, schematic clamp, table of the extracted
+rectifier; design notes). At ff_hot 0 dBm reaching a store held at the knee passes 1.5 V. These
 stand in `signoff/pending`.
 
 | row (bench figure) | limit | tt | ss_cold | ff_hot | rectifier netlist |
@@ -85,37 +88,37 @@ its extraction in the macro's benches. The other blocks are not drawn yet.
 
 ## Run time
 
-The CI run of commit 32ea010 took 2,430 s on 8 cores (40.5 minutes), over the 30
-minutes that CI aims at; signoff reports 2,235 s for the macro's benches and 171 s
-for the rectifier's. The clamp's rows added `clamp_gap` and `clamp_knee` (1,648 s of
+The CI run of commit f6a2ea9 took 2,417 s on 8 cores (40.3 minutes), over the 30
+minutes that CI aims at; signoff reports 2,241 s for the macro's benches and 156 s
+for the rectifier's. The clamp's rows added `clamp_gap` and `clamp_knee` (1,843 s of
 a core between them), and `clamp_charged` now runs each start until the store has
-come back (2,453 s, from 1,267 s). Its longest run, `burst` at tt, took 1,297 s of
+come back (2,482 s, from 1,267 s in the CI run of d626035). Its longest run, `burst` at tt, took 1,335 s of
 one core, within the bench's own 40-minute limit. The seconds of each sign-off run,
 one ngspice thread each, as `.ci/run` prints them (`scripts/bench_times.py`, from
 the run folders' times):
 
 | configuration | bench | runs | seconds a run (corner or sample) | sum, s |
 |---|---|---|---|---|
-| sucrect | clamp_charged | 3 | ff_hot 674, ss_cold 942, tt 837 | 2453 |
-| sucrect | harvest_m15 | 3 | ff_hot 601, ss_cold 580, tt 590 | 1772 |
-| sucrect | testmode | 3 | ff_hot 526, ss_cold 647, tt 598 | 1771 |
-| sucrect | harvest_m18 | 3 | ff_hot 592, ss_cold 580, tt 595 | 1767 |
-| sucrect | trim | 48 | 21 to 58 each | 1715 |
-| sucrect | test_switch | 3 | ff_hot 503, ss_cold 553, tt 567 | 1622 |
-| sucrect | burst | 1 | tt 1297 | 1297 |
-| sucrect | clamp_gap | 3 | ff_hot 320, ss_cold 454, tt 342 | 1115 |
-| sucrect | sequencer_cells | 3 | ff_hot 369, ss_cold 370, tt 366 | 1105 |
-| sucrect | clamp | 3 | ff_hot 347, ss_cold 368, tt 362 | 1076 |
-| sucrect | clamp_knee | 3 | ff_hot 176, ss_cold 189, tt 168 | 533 |
-| sucrect | clamp_loop | 3 | ff_hot 151, ss_cold 106, tt 259 | 516 |
-| rectifier | rectifier_m15 | 3 | ff_hot 164, ss_cold 170, tt 161 | 495 |
-| sucrect | clamp_m18 | 3 | ff_hot 82, ss_cold 90, tt 81 | 253 |
-| sucrect | startup | 3 | ff_hot 63, ss_cold 75, tt 70 | 208 |
-| sucrect | store_ramp | 3 | ff_hot 9, ss_cold 10, tt 10 | 29 |
-| sucrect | leakage | 1 | ff_hot 20 | 20 |
+| sucrect | clamp_charged | 3 | ff_hot 670, ss_cold 967, tt 845 | 2482 |
+| sucrect | trim | 48 | 18 to 64 each | 1719 |
+| sucrect | testmode | 3 | ff_hot 515, ss_cold 591, tt 573 | 1679 |
+| sucrect | test_switch | 3 | ff_hot 520, ss_cold 574, tt 549 | 1643 |
+| sucrect | harvest_m15 | 3 | ff_hot 538, ss_cold 538, tt 555 | 1630 |
+| sucrect | harvest_m18 | 3 | ff_hot 526, ss_cold 542, tt 557 | 1625 |
+| sucrect | burst | 1 | tt 1335 | 1335 |
+| sucrect | clamp_gap | 3 | ff_hot 360, ss_cold 508, tt 397 | 1265 |
+| sucrect | sequencer_cells | 3 | ff_hot 362, ss_cold 375, tt 377 | 1114 |
+| sucrect | clamp | 3 | ff_hot 360, ss_cold 360, tt 368 | 1088 |
+| sucrect | clamp_knee | 3 | ff_hot 185, ss_cold 196, tt 197 | 578 |
+| sucrect | clamp_loop | 3 | ff_hot 146, ss_cold 94, tt 251 | 491 |
+| rectifier | rectifier_m15 | 3 | ff_hot 155, ss_cold 151, tt 151 | 457 |
+| sucrect | clamp_m18 | 3 | ff_hot 87, ss_cold 92, tt 86 | 265 |
+| sucrect | startup | 3 | ff_hot 67, ss_cold 73, tt 71 | 211 |
+| sucrect | store_ramp | 3 | ff_hot 9, ss_cold 10, tt 13 | 31 |
+| sucrect | leakage | 1 | ff_hot 16 | 16 |
 | sucrect | quiescent | 1 | tt 3 | 3 |
 | sucrect | load_switch | 3 | ff_hot 1, ss_cold 1, tt 1 | 3 |
-| all | | 96 | | 17754 |
+| all | | 96 | | 17635 |
 
 ## Set-up
 
