@@ -1,9 +1,10 @@
 * clamp_charged: 0 dBm into the whole macro with the store settled at 1.0, 1.2 and 1.4 V, RF off
 * Each start holds the store at V0 through a bench switch for the operating point, which is the
-* macro settled with RF off; at t = 0 the switch opens and the carrier starts. The figures are the
-* highest store voltage over the three starts, and the longest time from the carrier's start until
-* the store is at 1.0 V or more with PG high for 1 us: from 1.4 V the shunt starts near its 1 mA point
-* and pulls the store down until its gate follows.
+* macro settled with RF off; at t = 0 the switch opens and the carrier starts. From 1.4 V the shunt
+* starts near its 1 mA point and pulls the store down until its gate follows, and the store peaks
+* only after that dip, so each run goes on until it has. The figures are the highest store voltage
+* over the whole of the three runs, and the longest time from the carrier's start until the store
+* is at 1.0 V or more with PG high for 1 us.
 .include cells/rectifier.sp
 .include cells/monitor.sp
 .include cells/sucrect_core.sp
@@ -38,10 +39,10 @@ VHC HC 0 pwl(0 1 1n 0)
 * 1 ohm: at tt the clamp already sinks about 1 mA from a store held at 1.4 V, over its knee
 .model swhold sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
-* stage outputs near their RF-off levels; the clamp's start-up node at rest
+* stage outputs near their RF-off levels; the clamp's start-up and tail-refill nodes at rest
 .nodeset v(xdut.xrect.s1)={v0/6} v(xdut.xrect.s2)={v0/3} v(xdut.xrect.s3)={v0/2}
 .nodeset v(xdut.xrect.s4)={2*v0/3} v(xdut.xrect.s5)={5*v0/6}
-.nodeset v(xdut.xclamp.x)=0
+.nodeset v(xdut.xclamp.x)=0 v(xdut.xclamp.tq)={v0}
 
 .control
 set num_threads=1
@@ -60,36 +61,28 @@ foreach vstart 1.0 1.2 1.4
     echo the store did not start at $vstart V
     quit 1
   end
+  * on in 0.1 us pieces until the store has passed its peak and has been at 1.0 V or more with
+  * PG high for 1 us. Past the peak, the highest value so far lies 0.3 us back or more, the store
+  * is 2 mV under it and rises under 50 mV/us, a tenth of its rise with the shunt off. From 1.4 V
+  * the store peaks only after the dip that the held shunt causes; from 1.2 V at tt it peaks, falls
+  * under its start and creeps back towards the knee, which lies under 1.4 V at 0 dBm.
   let done = 0
   while done eq 0
     let tend = time[length(time)-1]
-    if tend gt 3.9u
-      echo from $vstart V the store had not peaked and fallen by 4 us
-      quit 1
-    end
-    let vmx = -1
-    let vrecent = -1
     let vnow = v(VSTORE)[length(time)-1]
-    meas tran vmx max v(VSTORE) > /dev/null
-    let t0 = tend - 0.3u
-    meas tran vrecent max v(VSTORE) from=$&t0 to=$&tend > /dev/null
-    if (vmx lt 0) or (vrecent lt 0)
-      echo a measure failed
+    let vpk = -1
+    let tpk = -1
+    let vago = -1
+    let t1 = tend - 0.1u
+    meas tran vpk max v(VSTORE) from=0 to=$&tend > /dev/null
+    meas tran tpk max_at v(VSTORE) from=0 to=$&tend > /dev/null
+    meas tran vago find v(VSTORE) at=$&t1 > /dev/null
+    if (vpk lt 0) or (tpk lt 0) or (vago lt 0)
+      echo "clamp_charged: a measure of the peak failed"
       quit 1
     end
-    if (tend gt 0.35u) and (vrecent lt vmx - 1e-4) and (vnow lt vmx - 2e-3)
-      let done = 1
-    else
-      let tnext = tend + 0.1u
-      delete all
-      stop when time > $&tnext
-      resume
-    end
-  end
-  * then on in 0.5 us pieces until the store has been at 1.0 V or more with PG high for 1 us
-  let done = 0
-  while done eq 0
-    let tend = time[length(time)-1]
+    let peaked = (tend gt 0.35u) and (tpk lt tend - 0.3u) and (vnow lt vpk - 2e-3) and (vnow - vago lt 5e-3)
+    * return: at 1.0 V or more with PG high
     let good = (v(VSTORE) ge 1.0) * (v(PG) gt 0.5*v(VSTORE))
     let gmin = -1
     meas tran gmin min good > /dev/null
@@ -111,20 +104,28 @@ foreach vstart 1.0 1.2 1.4
         end
       end
     end
-    if (tend - tbad ge 1u) or (tend gt 21.9u)
+    let back = (tend - tbad ge 1u)
+    if (peaked and back) or (tend gt 21.9u)
       let done = 1
+      if peaked eq 0
+        echo "clamp_charged: from $vstart V the store had not peaked by 22 us"
+        quit 1
+      end
     else
-      let tnext = tend + 0.5u
+      let tnext = tend + 0.1u
       delete all
       stop when time > $&tnext
       resume
     end
   end
   let tret = tbad * 1e6
+  * highest over the whole run, the start included
+  let vmx = -1
+  meas tran vmx max v(VSTORE) from=0 to=$&tend > /dev/null
   let vlow = -1
   meas tran vlow min v(VSTORE) from=2n to=$&tend > /dev/null
-  if vlow lt 0
-    echo a measure failed
+  if (vmx lt 0) or (vlow lt 0)
+    echo "clamp_charged: a measure failed"
     quit 1
   end
   echo store from $vstart V: highest $&vmx V, lowest $&vlow V, back at 1.0 V with PG high after $&tret us

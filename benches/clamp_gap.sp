@@ -50,10 +50,10 @@ SHP HP PG HC 0 swhold
 VHC HC 0 pwl(0 {hold} 1n 0)
 .model swhold sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
-* second run: stage outputs near their RF-off levels, the clamp's start-up node at rest
+* second run: stage outputs near their RF-off levels, the clamp's start-up and tail-refill nodes at rest
 .nodeset v(xdut.xrect.s1)={vs0/6} v(xdut.xrect.s2)={vs0/3} v(xdut.xrect.s3)={vs0/2}
 .nodeset v(xdut.xrect.s4)={2*vs0/3} v(xdut.xrect.s5)={5*vs0/6}
-.nodeset v(xdut.xclamp.x)=0
+.nodeset v(xdut.xclamp.x)=0 v(xdut.xclamp.tq)={vs0}
 
 * the table holds the three signed corners only; the run checks that it is at one of them
 BTEMP TSENSE 0 V = temper

@@ -6,7 +6,8 @@
 * the level amplifier's: a rise amplifier on the same comparison, enabled by PG, pushes G up over
 * the knee and holds it down under it while the store rises; a threshold-difference slope pair
 * catches a 0 dBm start before VREF and PG are valid; a rise sink and a ramp sink hold G down while
-* the store rises from 0 V; a fall sink takes G down with the store. A release on PG's falling
+* the store rises from 0 V; a fall sink takes G down with the store and refills the rise
+* amplifier's tail bias, which the fall pulls under ground. A release on PG's falling
 * edge empties G once the store has dropped under power-good's threshold.
 .subckt clamp VSTORE VREF PG VSS
 
@@ -135,9 +136,25 @@ XFP FP FP VSTORE VSTORE sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XFM2 FO FP VSTORE VSTORE sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * dead zone: 32/1 um, four times the multiplier, eight times the 2x standing current
 XFZ2 FO VN VSS VSS sg13_hv_nmos w=32u l=1u as=10.88p ad=10.88p ps=64.68u pd=64.68u
-* mirror 1:4 onto G
-XFOD FO FO VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XFK2 G FO VSS VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* mirror 1:4 onto G; 0.75 and 3 um, so that with the tail refill's 1 um input FO carries about
+* the gate area that 1 and 4 um gave alone
+XFOD FO FO VSS VSS sg13_hv_nmos w=0.75u l=1u as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XFK2 G FO VSS VSS sg13_hv_nmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+
+* tail refill: a fast fall pulls TR under ground through XCR, and the rise amplifier then waits
+* until the store has climbed back about 0.4 V before its tail conducts. The fall sink's output,
+* less a dead zone of the multiplier, goes 4x into TR and lifts it instead, so the amplifier is
+* awake when the store comes back through the knee. FO rests at ground and the dead zone holds TQ
+* at the store, so the refill is off at rest and while the store rises.
+* 1/1 um, 4/3 of XFOD. A 1 um gate added to FO alone made the dip after clamp_m18's strong feed
+* 8 mV deeper at ff_hot; XFOD and XFK2 were narrowed for it.
+XTQN TQ FO VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XTQP TQ TQ VSTORE VSTORE sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* dead zone, 1/2 um as XMP2: without it TQ's subthreshold tail kept TR lifted for microseconds
+XTQZ TQ VP VSTORE VSTORE sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 3 um: 4x XFOD's current. From a 1.4 V start at ff_hot 1x peaked at 1.512 V and 8x rang;
+* 0.3 and 0.5 um inputs left TQ too slow (hand runs of the clamp_charged deck)
+XTQT TR TQ VSTORE VSTORE sg13_hv_pmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * ramp sink: a rising store holds G down through 75 fF before any bias runs, where the PMOS
 * outputs' wells couple G to the store

@@ -598,8 +598,8 @@ ss_cold lands in a second solution with the multiplier near a tenth of its curre
 and G high, which a DC sweep up from 1.0 V does not reach (the sweep's knee is at
 1.20 V with VN 0.465 V). Handing the sweep's node voltages to the operating point
 as nodesets did not keep it there, nor did skipping the direct Newton step
-(``noopiter``). With the fall sink and the release the bisection at ss_cold now
-finds no point carrying 0.3 uA (11.5 nA at 1.152 V, G 0.023 V, VN 0.465 V;
+(``noopiter``). With the fall sink, the release and the tail refill the bisection
+at ss_cold finds no point carrying 0.3 uA (345 nA at 1.152 V, G 0.605 V, VN 0.420 V;
 ``signoff sim clamp_loop``), so the phase margin at ss_cold stays pending.
 
 Clamp held the store under power-good after a strong feed
@@ -712,6 +712,83 @@ tail's own node did not set the delay: biased at rest, it changed nothing.
 
 The row stays pending as clamp_knee_0dbm with its best figure; the README says
 under which input the clamp passes 1.5 V.
+
+Clamp overshoot after the fall from a held store
+------------------------------------------------
+
+From a store held at 1.4 V, 0 dBm at ff_hot took the store to 1.573 V
+(``clamp_charged`` deck, schematic clamp, extracted rectifier). The bench's peak
+search had stopped at 0.4 us, at the first point 2 mV under the running maximum,
+which from 1.4 V is the start itself, so it printed 1.399 V. It now takes the
+highest value over the whole run, which goes on until that value lies 0.3 us back
+or more, the store is 2 mV under it and rises under 50 mV/us, and the store has
+been at 1.0 V or more with PG high for 1 us. A first cut searched for the peak
+from the store's lowest point; from 1.2 V at tt the store peaks at 1.418 V, falls
+to 1.071 V and creeps back, so that search would have run to the bench's 22 us
+bound (hand run). ``tests/test_clamp_charged_peak.py`` runs the bench's control
+block on both shapes and on a store still rising at 22 us, which must fail.
+
+The shunt starts near its 1 mA point with G at 1.28 V and drains the store to
+0.985 V within 85 ns. That fall pulls the rise amplifier's tail bias TR from 0.29
+to -0.09 V through its 240 fF, and TR climbs back only at the store's own rate, so
+the tail conducts from 0.85 us, when the store is at 1.48 V. The fall sink's
+output also lingers at 0.2 to 0.4 V while the store climbs back at 0.7 V/us, and
+sinks G (hand run of the deck's 1.4 V start with the clamp's currents probed).
+
+The fix is a tail refill: the fall sink's output, less a dead zone of the
+multiplier, goes 4x into TR, so the amplifier is awake when the store comes back
+through the knee. The fall sink's output diode and its sink onto G are narrowed
+(0.75 and 3 um, ratio kept) so that the refill's input does not slow that node.
+The same start now climbs back to 1.411 V after its dip and settles near 1.3 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt (hand runs of the 1.4 V start at ff_hot)
+     - Result
+     - Cause
+   * - Refill 1x from the fall sink's output
+     - 1.512 V
+     - TR still fell to -0.07 V: the output lags the fall by about 50 ns.
+   * - Refill 8x
+     - 1.408 V, then a second dip to 1.26 V
+     - TR overshot; the amplifier drove G to 0.84 V as the store crossed the knee.
+   * - Refill 4x into TR and 2x into the slope bias TB
+     - 1.400 V
+     - Met, but two outputs where one serves.
+   * - Thin-oxide tail device on the fall sink's input node, beside XRT
+     - 1.443 V and 1.438 V (1/1 and 2/1 um)
+     - The node rests at 21 mV, and the thin-oxide device conducted more than
+       the tail's dead zone at rest (tail node at 0.40 V instead of 1.35 V).
+   * - Refill input 0.3 and 0.5 um wide
+     - 1.523 V; 1.409 V with a second dip to 1.05 V
+     - The small diode charged the large mirror gate too slowly.
+   * - Refill 4x without a dead zone
+     - 1.399 V (the start)
+     - The refill node's subthreshold tail held TR up for microseconds after
+       each fall.
+   * - Refill 4x with a dead zone, fall sink unchanged
+     - 1.399 V (the start); after ``clamp_m18``'s strong feed from 0 V the store
+       dipped to 0.862 V at tt and was back at 1.0 V 4.95 us after the feed
+       (0.873 V and 4.6 us before)
+     - The refill's 1 um gate slowed the fall sink's output: that gate alone
+       made the dip 8 mV deeper at ff_hot.
+   * - Adopted: as above, with the output diode and sink narrowed to 0.75 and
+       3 um
+     - 1.411 V
+     -
+
+After ``clamp_m18``'s strong feed from 0 V the adopted clamp lets the store dip
+to 0.870, 0.714 and 0.996 V at tt, ss_cold and ff_hot, back at 1.0 V 4.67, 11.45
+and 0.44 us after the feed ends (hand runs of the generated deck; 0.873, 0.714 and
+1.003 V, 4.6, 11.6 and 0 us before). With the rise amplifier's tail awake after
+the fall that the feed's own start causes, a store that -18 dBm has held at the
+knee is clamped closer to the knee during the 300 uA feed (1.318 V at tt, 1.403 V
+before), so the fall after the feed starts lower: it reaches 0.949 V at tt (1.028 V
+before) and 1.069 V at ff_hot (1.113 V). At ss_cold it reaches 0.857 V and is at
+1.0 V for good 69.0 us after the feed ends (98.6 us before; hand runs of the
+``clamp_m18`` deck with the feed at 400 us). These stand in ``signoff/pending`` as
+clamp_release.
 
 Integration method and step of the RF decks
 -------------------------------------------
@@ -886,7 +963,9 @@ at ff_70c_1v08 (232 nA against a row set at tt) stays listed in
 The third run (``make crossings BLOCKS=clamp`` on commit 32ea010) took the clamp
 with the fall sink and the release, with Cm at 92 fF: it peaks at 1.250 to
 1.409 V over the five cases (1.309 V at tt, the highest at ff_70c_1v08), all
-within 1.5 V. The clamp's lines in ``doc/crossings.csv`` are from this run.
+within 1.5 V. A fourth run (``make crossings BLOCKS=clamp`` on the tree of the
+commit that added the tail refill) gives 1.249 to 1.408 V (1.309 V at tt), all
+within 1.5 V; the clamp's lines in ``doc/crossings.csv`` are from that run.
 
 Rectifier short of margin at ss_cold
 ------------------------------------

@@ -167,7 +167,8 @@ Review of the first cut
 
 The first cut, with every block as transistors, was run outside CI at every corner
 and read as netlists. Its findings are numbered L1 to L13 (L8 to L12 came from a
-second reading of the amended plan). States follow the rule above: *met* only where
+second reading of the amended plan); L14 to L17 came from later runs of the clamp.
+States follow the rule above: *met* only where
 the covering run passed at the corners named.
 
 .. list-table::
@@ -292,3 +293,9 @@ the covering run passed at the corners named.
      - Three rise-amplifier changes; none met 1.5 V and kept the phase margin.
      - ``clamp_knee``
      - pending: 1.548 V at ff_hot
+   * - L17
+     - From a store held at 1.4 V, 0 dBm peaked at 1.573 V at ff_hot: the fall left the rise amplifier's tail bias under ground.
+     - minor
+     - Tail refill from the fall sink's output.
+     - ``clamp_charged``
+     - met: 1.411 V
