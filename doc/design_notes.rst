@@ -633,7 +633,8 @@ and ff_hot; at ss_cold the store dips to 0.855 V, is over 1.0 V again within 7 u
 then sags to 0.953 V while the level amplifier takes G down at a fraction of a
 millivolt a microsecond, and is at 1.0 V for good 98.6 us after the feed ends, PG
 high throughout (hand run of the ``clamp_m18`` deck with the feed at 400 us). This
-stays pending as clamp_release.
+stays pending as clamp_release; the tail refill (clamp overshoot after the fall from
+a held store, below) moved these figures.
 
 .. list-table::
    :header-rows: 1
@@ -711,7 +712,9 @@ tail's own node did not set the delay: biased at rest, it changed nothing.
      - The diode delay above, not the tail node, sets the response.
 
 The row stays pending as clamp_knee_0dbm with its best figure; the README says
-under which input the clamp passes 1.5 V.
+under which input the clamp passes 1.5 V. With the tail refill (next section) it
+reads 1.547, 1.448 and 1.341 V at ff_hot, tt and ss_cold (CI run of commit 73f8407,
+schematic clamp, extracted rectifier).
 
 Clamp overshoot after the fall from a held store
 ------------------------------------------------

@@ -56,7 +56,7 @@ listed in ``signoff/pending`` with its best figure), *not built* (listed in
      - Bias pumped by RF and bled away when RF stops; RF-off leakage recorded for
        each N. The stage's auxiliary diode refers to the switch's own node, which
        shares its DC level with the gate once RF stops (see design notes).
-     - ``leakage`` at ff_hot (87.8 nA, CI run of commit 32ea010); sweep record
+     - ``leakage`` at ff_hot (87.9 nA, CI run of commit 73f8407); sweep record
      - met (schematic)
    * - 5
      - The reference settles slowly at ss_cold, so on a 40 us ramp PG rises below
@@ -75,8 +75,8 @@ listed in ``signoff/pending`` with its best figure), *not built* (listed in
      - Bias-free fast path (MIM from VSTORE to the shunt gate); the amplifier sets
        only the DC level.
      - ``clamp`` and ``clamp_loop`` at every corner
-     - clamp met at every corner (1.309, 1.223, 1.427 V); phase margin met at tt
-       and ff_hot, no figure at ss_cold, pending (CI run of commit 32ea010)
+     - clamp met at every corner (1.309, 1.223, 1.426 V); phase margin met at tt
+       and ff_hot, no figure at ss_cold, pending (CI run of commit 73f8407)
    * - 7
      - A store precharged to 1.0 V lies inside the hysteresis, so PG comes up in
        whatever state the operating point picks.
@@ -111,7 +111,7 @@ listed in ``signoff/pending`` with its best figure), *not built* (listed in
        sequencer cells left out of RF decks; no step forced below a fortieth of a
        cycle.
      - ``burst`` at tt; run times in the README
-     - met at tt, 7.35 us (CI run of commit d626035); testmode runs 537 to 664 s a corner (README)
+     - met at tt, 7.38 us (CI run of commit 73f8407); testmode runs 612 to 702 s a corner (README)
    * - 11
      - 100 ohm of lv PMOS leaks 57 to 68 nA at ff, 70 C against 50 nA.
      - minor
@@ -133,7 +133,7 @@ listed in ``signoff/pending`` with its best figure), *not built* (listed in
      - blocks clamp row in duty-cycled use
      - A fast path that senses the store's level, not only its slope.
      - ``benches/clamp_charged.sp`` (stores settled at 1.0, 1.2 and 1.4 V with RF off)
-     - met at every corner, 1.417, 1.399 and 1.473 V (CI run of commit 32ea010); back at 1.0 V with PG high
+     - met at every corner, 1.418, 1.399 and 1.472 V over each whole run, from 1.4 V 1.399, 1.399 and 1.411 V (CI run of commit 73f8407); back at 1.0 V with PG high
        within 0.54 us of each start
    * - 14
      - The extracted rows (load current, PCE, leakage) are judged only on the
@@ -160,7 +160,7 @@ listed in ``signoff/pending`` with its best figure), *not built* (listed in
      - ``clamp_loop`` sweeps the clamp current from 0.3 uA to 1 mA, a point a decade
        at least, and prints the smallest margin.
      - ``clamp_loop`` at every corner
-     - 71.9 degrees at tt and 68.1 at ff_hot; no figure at ss_cold, pending (CI run of commit 32ea010)
+     - 72.0 degrees at tt and 68.2 at ff_hot; no figure at ss_cold, pending (CI run of commit 73f8407)
 
 Review of the first cut
 -----------------------
@@ -200,7 +200,7 @@ the covering run passed at the corners named.
        path, no latch, sizes with reasons (design notes, shunt clamp).
      - ``store_ramp`` (project row under 0.5 uA), ``testmode``, ``clamp``,
        ``clamp_charged`` at every corner
-     - met for the ramp draw (0.456, 0.448, 0.454 uA), test power-up (28.6, 30.4, 28.0 us) and the clamp rows at every corner but clamp_knee at ff_hot (CI run of commit 32ea010); the slow return from the knee at ss_cold is pending (clamp_release)
+     - met for the ramp draw (0.457, 0.450, 0.456 uA), test power-up (28.6, 30.4, 28.0 us) and the clamp rows at every corner but clamp_knee at ff_hot (CI run of commit 73f8407); the slow return from the knee at ss_cold is pending (clamp_release)
    * - L3
      - The monitor drew 2.1 to 2.9 uA below 0.9 V on the same ramp.
      - risks test power-up at ss_cold
@@ -221,14 +221,14 @@ the covering run passed at the corners named.
      - Sequencer as RTL through d_cosim behind kit buffers in ``testmode``; the
        kit-cell netlist in ``sequencer_cells`` at every corner.
      - per-bench CPU table from the CI report (README)
-     - missed: 2,430 s on 8 cores, longest run 1,297 s (CI run of commit 32ea010, README)
+     - missed: 2,884 s on 8 cores, longest run 1,578 s (CI run of commit 73f8407, README)
    * - L6
      - PCE at -15 dBm stood 0.8 points over its limit at ss_cold before drawing.
      - risks the extracted PCE row
      - Stage devices resized for ss_cold; match checked on the extraction.
      - ``harvest_m15`` at every corner on the extracted rectifier;
        ``rectifier_m15``
-     - met: 16.67, 15.03 and 18.17 % on the extracted rectifier (CI run of commit d626035)
+     - met: 16.67, 15.03 and 18.16 % on the extracted rectifier (CI run of commit 73f8407)
    * - L7
      - A review state was marked met before its run existed.
      - minor
@@ -241,7 +241,7 @@ the covering run passed at the corners named.
      - Bench budgets from measured seconds a microsecond; clamp and burst stop
        once their figure is known.
      - per-bench CPU table (README)
-     - missed: burst took 1,297 s of one core (CI run of commit 32ea010, README)
+     - missed: burst took 1,578 s of one core (CI run of commit 73f8407, README)
    * - L9
      - The rectifier-alone row sat behind a match tuned for the macro's pins.
      - blocks the rectifier row
@@ -267,14 +267,14 @@ the covering run passed at the corners named.
      - The ramp budget covers 30 mV/us, 0.15 and 0.3 V/us; faster, the fast path
        may act at any level.
      - ``store_ramp``; ``clamp`` from 0 V at every corner
-     - met: store_ramp and clamp at every corner (CI run of commit 32ea010)
+     - met: store_ramp and clamp at every corner (CI run of commit 73f8407)
    * - L13
      - The first clamp's loop had 12.6 degrees at ff_hot, and a second DC state
        at ss_cold.
      - blocks the phase-margin row
      - The redesign of L2.
      - ``clamp_loop`` at every corner; ``harvest_m18`` at ss_cold
-     - met at tt (71.9 degrees) and ff_hot (68.1 degrees), and harvest_m18 at ss_cold (3.51 uA, PG low) (CI run of commit 32ea010); at ss_cold clamp_loop finds a second operating-point solution, pending
+     - met at tt (72.0 degrees) and ff_hot (68.2 degrees), and harvest_m18 at ss_cold (3.51 uA, PG low) (CI run of commit 73f8407); at ss_cold clamp_loop finds a second operating-point solution, pending
    * - L14
      - Weak RF overshot to 1.74 V at ff_hot; at ss_cold the clamp's bias never started.
      - blocks clamp rows
@@ -286,16 +286,16 @@ the covering run passed at the corners named.
      - blocks the power-good rows
      - Fall sink with gain and a dead zone; release on PG's falling edge.
      - ``clamp_gap``, ``clamp_charged``, ``clamp_m18``
-     - met at every corner (CI run of commit 32ea010)
+     - met at every corner (CI run of commit 73f8407)
    * - L16
-     - 0 dBm reaching a store held at the knee peaks at 1.548 V at ff_hot.
+     - 0 dBm reaching a store held at the knee peaks at 1.547 V at ff_hot.
      - blocks the clamp row at ff_hot
      - Three rise-amplifier changes; none met 1.5 V and kept the phase margin.
      - ``clamp_knee``
-     - pending: 1.548 V at ff_hot
+     - pending: 1.547 V at ff_hot (CI run of commit 73f8407)
    * - L17
      - From a store held at 1.4 V, 0 dBm peaked at 1.573 V at ff_hot: the fall left the rise amplifier's tail bias under ground.
      - minor
      - Tail refill from the fall sink's output.
      - ``clamp_charged``
-     - met: 1.411 V
+     - met: 1.411 V (CI run 73f8407)

@@ -5,10 +5,12 @@ microcontroller on IHP SG13G2. An off-chip series-coil L-match lifts the antenna
 signal into a six-stage modified-gate cross-coupled charge pump (CC-CPR) that
 charges an off-chip store on VSTORE. A power-good monitor with a trimmed threshold
 raises PG once the store passes 1.0 V, and PG closes a PMOS load switch from VSTORE
-to VLOAD. An active shunt clamp keeps the store at or below 1.5 V, except at ff_hot
-when 0 dBm reaches a store that -18 dBm has held at the clamp's knee, where the
-store peaks at 1.548 V (`clamp_knee` in the CI run below, schematic clamp,
-extracted rectifier; pending). For production test, a small SystemVerilog
+to VLOAD. An active shunt clamp keeps the store at or below 1.5 V (0 dBm reaching
+a store settled at 1.4 V takes it no higher than 1.399, 1.399 and 1.411 V at tt,
+ss_cold and ff_hot, `clamp_charged`), except at ff_hot when 0 dBm reaches a store
+that -18 dBm has held at the clamp's knee, where the store peaks at 1.547 V
+(`clamp_knee`; both in the CI run below, schematic clamp, extracted rectifier;
+pending). For production test, a small SystemVerilog
 sequencer on the tester's 1.2 V supply closes a test switch so that a 10 MHz square
 wave can power the macro without RF.
 
@@ -24,9 +26,8 @@ wave can power the macro without RF.
 
 ## Results
 
-Figures of the CI run of commit f6a2ea9 (`.ci/run` on a clean clone; later commits change only
-docs; the run of commit 32ea010 gave the same figures),
-one `signoff run` of each configuration. Every bench that holds the rectifier
+Figures of the CI run of commit 73f8407 (`.ci/run` on a clean clone; later commits change only
+docs), one `signoff run` of each configuration. Every bench that holds the rectifier
 (harvest, leakage, clamp, clamp_charged, clamp_gap, clamp_knee, testmode, burst)
 runs its capacitance extraction from the drawn array; the other blocks are
 simulated from their schematics with junction areas. Worst value per corner; for trim, the range over
@@ -34,20 +35,20 @@ simulated from their schematics with junction areas. Worst value per corner; for
 which CI prints. At ss_cold `harvest_m18` ran with power-good low, because its
 operating point converges there only by ngspice's transient fallback, which drops
 the bench's initial state. After 300 uA for 5 us with -18 dBm on, the store falls
-under power-good's threshold at tt and ss_cold and stays above 1.0 V at ff_hot; the figures
-in the table hold for a start from 0 V, and a store that weak RF has held at the
-clamp's knee returns more slowly at ss_cold, 98.6 us after the feed ends (hand run of the
-`clamp_m18` deck with the feed at 400 us, schematic clamp, table of the extracted
-rectifier; design notes). At ff_hot 0 dBm reaching a store held at the knee passes 1.5 V. These
-stand in `signoff/pending`.
+under power-good's threshold at every corner (0.870, 0.714 and 0.996 V at tt, ss_cold
+and ff_hot, `clamp_m18`'s log); the figures in the table hold for a start from 0 V,
+and a store that weak RF has held at the clamp's knee returns more slowly at ss_cold,
+69.0 us after the feed ends (hand run of the `clamp_m18` deck with the feed at 400 us,
+schematic clamp, table of the extracted rectifier; design notes). At ff_hot 0 dBm
+reaching a store held at the knee passes 1.5 V. These stand in `signoff/pending`.
 
 | row (bench figure) | limit | tt | ss_cold | ff_hot | rectifier netlist |
 |---|---|---|---|---|---|
 | load current, -18 dBm, store at 1.0 V (`harvest_m18.iload_ua`) | >= 1.0 uA | 4.22 | 3.51 | 4.79 | extracted |
-| PCE, -15 dBm, store at 0.6 V (`harvest_m15.pce_pct`) | >= 12 % | 16.67 | 15.03 | 18.17 | extracted |
+| PCE, -15 dBm, store at 0.6 V (`harvest_m15.pce_pct`) | >= 12 % | 16.67 | 15.03 | 18.16 | extracted |
 | PCE stretch (same figure) | >= 25 %, tt | 16.67 (unmet) | | | extracted |
 | rectifier alone, -15 dBm (`rectifier_m15.pce_pct`, `signoff/rectifier.toml`) | >= 12 % | 16.81 | 15.16 | 18.54 | extracted |
-| test power-up, 10 MHz drive, sequencer as RTL (`testmode.t_pg_us`) | <= 50 us | 28.61 | 30.36 | 28.02 | extracted |
+| test power-up, 10 MHz drive, sequencer as RTL (`testmode.t_pg_us`) | <= 50 us | 28.61 | 30.36 | 28.01 | extracted |
 | test sequence (`testmode.sequence_ok`) | 1 | 1 | 1 | 1 | extracted |
 | sequencer on kit cells (`sequencer_cells.sequence_ok`, `open_cycles`) | 1, 2 to 5 TCK cycles | 1, 3.37 | 1, 3.37 | 1, 3.36 | none |
 | burst power-up, -10 dBm, transistors (`burst.t_pg_us`) | <= 20 us, tt | 7.38 | | | extracted |
@@ -55,13 +56,13 @@ stand in `signoff/pending`.
 | hysteresis, 16 samples (`trim.hysteresis_mv`) | 80 to 130 mV | 101.6 to 108.7 | 109.4 to 118.2 | 100.0 to 104.7 | none |
 | untrimmed threshold, mid code (stretch) | 0.95 to 1.05 V | 0.978 to 1.027 | 0.930 to 0.979 | 1.008 to 1.057 | none |
 | monitor quiescent, 1.0 V (`quiescent.iq_na`) | <= 200 nA, tt | 104.8 | | | none |
-| clamp, 0 dBm from 0 V (`clamp.vout_max_v`) | <= 1.5 V | 1.309 | 1.223 | 1.427 | extracted |
-| clamp, 0 dBm from stores at 1.0, 1.2, 1.4 V (`clamp_charged.vout_max_v`) | <= 1.5 V | 1.417 | 1.399 | 1.473 | extracted |
+| clamp, 0 dBm from 0 V (`clamp.vout_max_v`) | <= 1.5 V | 1.309 | 1.223 | 1.426 | extracted |
+| clamp, 0 dBm from stores at 1.0, 1.2, 1.4 V, highest over each whole run (`clamp_charged.vout_max_v`; the 1.4 V start from the log in brackets) | <= 1.5 V | 1.418 (1.399) | 1.399 (1.399) | 1.472 (1.411) | extracted |
 | same starts, back at 1.0 V with PG high for 1 us (`clamp_charged.t_return_us`) | <= 20 us | 0.54 | 0.44 | 0.37 | extracted |
 | 0 dBm 20 us, 1 us gap with -18 dBm on, 0 dBm again, 1 Mohm (`clamp_gap.t_return_us`) | <= 20 us | 0.02 | 1.00 | 0 | extracted, state from the table |
-| 0 dBm on a store that -18 dBm held at the knee for 400 us (`clamp_knee.vout_max_v`) | <= 1.5 V | 1.448 | 1.343 | 1.548 (unmet, pending) | extracted, state from the table |
-| RF-off leakage, store at 1.2 V (`leakage.ileak_na`) | <= 100 nA, ff_hot | | | 87.8 | extracted |
-| clamp phase margin, 0.3 uA to 1 mA (`clamp_loop.phase_margin_deg`) | >= 45 deg | 71.9 | no figure (pending) | 68.1 | none |
+| 0 dBm on a store that -18 dBm held at the knee for 400 us (`clamp_knee.vout_max_v`) | <= 1.5 V | 1.448 | 1.341 | 1.547 (unmet, pending) | extracted, state from the table |
+| RF-off leakage, store at 1.2 V (`leakage.ileak_na`) | <= 100 nA, ff_hot | | | 87.9 | extracted |
+| clamp phase margin, 0.3 uA to 1 mA (`clamp_loop.phase_margin_deg`) | >= 45 deg | 72.0 | no figure (pending) | 68.2 | none |
 | start-up (`startup.settled`, `startup.pg_early_v`) | 1, <= 0.1 V | 1, 0.0091 | 1, 0.0115 | 1, 0.0114 | none |
 | load switch (`load_switch.ron_ohm`, `ioff_na`, `t_close_us`) | <= 1 kohm, 50 nA, 0.1 us | 516, 0.183, 0.011 | 610, 0.00324, 0.014 | 418, 8.96, 0.0085 | none |
 | test switch off loss, -18 dBm, VDDT 0 V, EN low, high or floating (`test_switch.loss_m18_pct`) | <= 2 % | 0.093 | 0.066 | 0.264 | none |
@@ -69,10 +70,10 @@ stand in `signoff/pending`.
 | test switch capacitance a pin (`test_switch.cpin_ff`) | <= 10 fF | 8.20 | 8.43 | 8.01 | none |
 | test-mode swing on the pins (`test_switch.swing_pct`) | >= 90 % | 99.96 | 99.92 | 99.97 | none |
 | monitor draw below 0.9 V on 30 mV/us, 0.15 and 0.3 V/us store ramps (`store_ramp.monitor_ua`) | <= 0.5 uA | 0.316 | 0.367 | 0.467 | none |
-| clamp draw below 0.9 V, same ramps (`store_ramp.clamp_ua`) | <= 0.5 uA | 0.456 | 0.448 | 0.454 | none |
+| clamp draw below 0.9 V, same ramps (`store_ramp.clamp_ua`) | <= 0.5 uA | 0.457 | 0.450 | 0.456 | none |
 | load switch draw below 0.9 V, same ramps (`store_ramp.load_switch_ua`) | <= 0.5 uA | 0.0049 | 0.0073 | 0.0096 | none |
-| store peak, -18 dBm from a discharged store, 1 Mohm (`clamp_m18.vout_max_v`) | <= 1.5 V | 1.320 | 1.240 | 1.443 | table of the extracted |
-| store 400 us after 300 uA for 5 us, -18 dBm on (`clamp_m18.vstore_400us_v`, `pg_high_400us`) | >= 1.0 V, PG high | 1.296, 1 | 1.204, 1 | 1.347, 1 | table of the extracted |
+| store peak, -18 dBm from a discharged store, 1 Mohm (`clamp_m18.vout_max_v`) | <= 1.5 V | 1.321 | 1.248 | 1.446 | table of the extracted |
+| store 400 us after 300 uA for 5 us, -18 dBm on (`clamp_m18.vstore_400us_v`, `pg_high_400us`) | >= 1.0 V, PG high | 1.296, 1 | 1.203, 1 | 1.345, 1 | table of the extracted |
 
 ## Layout
 
@@ -88,37 +89,38 @@ its extraction in the macro's benches. The other blocks are not drawn yet.
 
 ## Run time
 
-The CI run of commit f6a2ea9 took 2,417 s on 8 cores (40.3 minutes), over the 30
-minutes that CI aims at; signoff reports 2,241 s for the macro's benches and 156 s
-for the rectifier's. The clamp's rows added `clamp_gap` and `clamp_knee` (1,843 s of
-a core between them), and `clamp_charged` now runs each start until the store has
-come back (2,482 s, from 1,267 s in the CI run of d626035). Its longest run, `burst` at tt, took 1,335 s of
-one core, within the bench's own 40-minute limit. The seconds of each sign-off run,
-one ngspice thread each, as `.ci/run` prints them (`scripts/bench_times.py`, from
-the run folders' times):
+The CI run of commit 73f8407 took 2,884 s on 8 cores (48.1 minutes), over the 30
+minutes that CI aims at; signoff reports 2,668 s for the macro's benches and 175 s
+for the rectifier's. Most runs took up to 25 % longer than in the CI run of f6a2ea9
+(2,417 s in all), those of benches without the clamp too (`sequencer_cells` 467 s
+at tt, from 377 s); the cause was not looked into. `clamp_charged` now runs each
+start until the store has passed its peak (3,491 s of a core, from 2,482 s). Its longest run, `burst`
+at tt, took 1,578 s of one core, within the bench's own 40-minute limit. The seconds
+of each sign-off run, one ngspice thread each, as `.ci/run` prints them
+(`scripts/bench_times.py`, from the run folders' times):
 
 | configuration | bench | runs | seconds a run (corner or sample) | sum, s |
 |---|---|---|---|---|
-| sucrect | clamp_charged | 3 | ff_hot 670, ss_cold 967, tt 845 | 2482 |
-| sucrect | trim | 48 | 18 to 64 each | 1719 |
-| sucrect | testmode | 3 | ff_hot 515, ss_cold 591, tt 573 | 1679 |
-| sucrect | test_switch | 3 | ff_hot 520, ss_cold 574, tt 549 | 1643 |
-| sucrect | harvest_m15 | 3 | ff_hot 538, ss_cold 538, tt 555 | 1630 |
-| sucrect | harvest_m18 | 3 | ff_hot 526, ss_cold 542, tt 557 | 1625 |
-| sucrect | burst | 1 | tt 1335 | 1335 |
-| sucrect | clamp_gap | 3 | ff_hot 360, ss_cold 508, tt 397 | 1265 |
-| sucrect | sequencer_cells | 3 | ff_hot 362, ss_cold 375, tt 377 | 1114 |
-| sucrect | clamp | 3 | ff_hot 360, ss_cold 360, tt 368 | 1088 |
-| sucrect | clamp_knee | 3 | ff_hot 185, ss_cold 196, tt 197 | 578 |
-| sucrect | clamp_loop | 3 | ff_hot 146, ss_cold 94, tt 251 | 491 |
-| rectifier | rectifier_m15 | 3 | ff_hot 155, ss_cold 151, tt 151 | 457 |
-| sucrect | clamp_m18 | 3 | ff_hot 87, ss_cold 92, tt 86 | 265 |
-| sucrect | startup | 3 | ff_hot 67, ss_cold 73, tt 71 | 211 |
-| sucrect | store_ramp | 3 | ff_hot 9, ss_cold 10, tt 13 | 31 |
-| sucrect | leakage | 1 | ff_hot 16 | 16 |
-| sucrect | quiescent | 1 | tt 3 | 3 |
+| sucrect | clamp_charged | 3 | ff_hot 1385, ss_cold 1014, tt 1091 | 3491 |
+| sucrect | testmode | 3 | ff_hot 612, ss_cold 702, tt 697 | 2012 |
+| sucrect | harvest_m15 | 3 | ff_hot 661, ss_cold 654, tt 668 | 1982 |
+| sucrect | harvest_m18 | 3 | ff_hot 644, ss_cold 663, tt 634 | 1942 |
+| sucrect | test_switch | 3 | ff_hot 610, ss_cold 719, tt 576 | 1906 |
+| sucrect | trim | 48 | 17 to 68 each | 1720 |
+| sucrect | burst | 1 | tt 1578 | 1578 |
+| sucrect | clamp_gap | 3 | ff_hot 431, ss_cold 499, tt 502 | 1431 |
+| sucrect | sequencer_cells | 3 | ff_hot 473, ss_cold 484, tt 467 | 1423 |
+| sucrect | clamp | 3 | ff_hot 411, ss_cold 409, tt 391 | 1211 |
+| sucrect | clamp_knee | 3 | ff_hot 231, ss_cold 233, tt 249 | 714 |
+| sucrect | clamp_loop | 3 | ff_hot 160, ss_cold 136, tt 270 | 566 |
+| rectifier | rectifier_m15 | 3 | ff_hot 158, ss_cold 174, tt 155 | 486 |
+| sucrect | clamp_m18 | 3 | ff_hot 105, ss_cold 102, tt 94 | 301 |
+| sucrect | startup | 3 | ff_hot 91, ss_cold 70, tt 82 | 244 |
+| sucrect | store_ramp | 3 | ff_hot 10, ss_cold 10, tt 12 | 32 |
+| sucrect | leakage | 1 | ff_hot 21 | 21 |
+| sucrect | quiescent | 1 | tt 7 | 7 |
 | sucrect | load_switch | 3 | ff_hot 1, ss_cold 1, tt 1 | 3 |
-| all | | 96 | | 17635 |
+| all | | 96 | | 21069 |
 
 ## Set-up
 
@@ -135,7 +137,7 @@ discharged 100 pF store (prints the power-good time and the store voltage at PG)
 
     make burst
 
-Tests of the project's own scripts and logic:
+Tests of the project's own scripts, logic and bench measurements:
 
     make test
 
@@ -200,5 +202,5 @@ Seven or more stages gain little test-mode current and lose efficiency. (Rerun o
 | `layout/` | the rectifier's layout script and the picture script |
 | `scripts/` | board match, stage sweep, crossings, sequencer mapping, run times of the sign-off runs |
 | `signoff/` | the two sign-off configurations (macro, drawn rectifier), their locked limits and the pending list |
-| `tests/` | pytest tests of the scripts, the RTL self-check, planted faults and test inputs |
+| `tests/` | pytest tests of the scripts and of `clamp_charged`'s peak search, the RTL self-check, planted faults and test inputs |
 | `doc/` | design review, design notes, the stage sweep, the crossings and the layout picture |
