@@ -54,11 +54,16 @@ foreach vstart 1.0 1.2 1.4
   reset
   * the store crosses 1.45 V within 0.7 us from 1.0 V if nothing acts; pieces of 0.1 us from 0.2 us
   stop when time > 0.2u
+  * a shell variable, as a failed run leaves an empty plot where the vector tests cannot run
+  set started = 0
   tran 27.32p 22u 0 27.32p
-  let vinit = v(VSTORE)[0]
   let vs0 = $vstart
-  if abs(vinit - vs0) gt 0.01
-    echo the store did not start at $vstart V
+  let vinit = v(VSTORE)[0]
+  if abs(vinit - vs0) le 0.01
+    set started = 1
+  end
+  if $started eq 0
+    echo "clamp_charged: the run from $vstart V did not run or did not start there"
     quit 1
   end
   * on in 0.1 us pieces until the store has passed its peak and has been at 1.0 V or more with
@@ -67,8 +72,15 @@ foreach vstart 1.0 1.2 1.4
   * the store peaks only after the dip that the held shunt causes; from 1.2 V at tt it peaks, falls
   * under its start and creeps back towards the knee, which lies under 1.4 V at 0 dBm.
   let done = 0
+  let tprev = -1
   while done eq 0
     let tend = time[length(time)-1]
+    * a piece that failed leaves the run where it was
+    if tend le tprev
+      echo "clamp_charged: the run from $vstart V stopped at $&tend s"
+      quit 1
+    end
+    let tprev = tend
     let vnow = v(VSTORE)[length(time)-1]
     let vpk = -1
     let tpk = -1

@@ -149,6 +149,7 @@ XFK2 G FO VSS VSS sg13_hv_nmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * 1/1 um, 4/3 of XFOD. A 1 um gate added to FO alone made the dip after clamp_m18's strong feed
 * 8 mV deeper at ff_hot; XFOD and XFK2 were narrowed for it.
 XTQN TQ FO VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 1/1 um diode; XTQT is 3x of it
 XTQP TQ TQ VSTORE VSTORE sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * dead zone, 1/2 um as XMP2: without it TQ's subthreshold tail kept TR lifted for microseconds
 XTQZ TQ VP VSTORE VSTORE sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u

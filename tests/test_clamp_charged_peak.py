@@ -17,6 +17,8 @@ BENCH = Path(__file__).resolve().parent.parent / "benches" / "clamp_charged.sp"
 DIP_THEN_PEAK = "pwl(0 {v0} 0.085u {v0-0.41} 1.06u 1.578 1.5u 1.34 30u 1.34)"
 # from 1.2 V at tt: a peak at 1.418 V, a fall under the start, then a slow creep back
 PEAK_THEN_CREEP = "pwl(0 {v0} 0.33u 1.418 0.93u 1.071 4u 1.2 30u 1.3)"
+# a store that is not where the bench's hold puts it
+WRONG_START = "pwl(0 0.5 1u 1.3 30u 1.3)"
 # the same dip, then a store that is still rising when the bench gives up
 STILL_RISING = "pwl(0 {v0} 0.085u {v0-0.41} 1u 1.1 30u 1.45)"
 
@@ -28,7 +30,7 @@ def control_block():
     return match.group(0)
 
 
-def run_bench(tmp_path, store_wave):
+def run_bench(tmp_path, store_wave, extra=""):
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on PATH"
     deck = tmp_path / "peak.sp"
@@ -37,6 +39,7 @@ def run_bench(tmp_path, store_wave):
         ".param v0=1.0\n"
         f"VS VSTORE 0 {store_wave}\n"
         "VPG PG 0 1.2\n"
+        + extra
         + control_block()
         + ".end\n"
     )
@@ -59,6 +62,7 @@ def test_peak_after_dip_is_taken(tmp_path):
     t_back = 0.085 + (1.0 - 0.59) / (1.578 - 0.59) * (1.06 - 0.085)
     assert figure(result.stdout, "t_return_us") == pytest.approx(t_back, abs=0.01)
 
+
 def test_peak_before_a_fall_under_the_start_is_taken(tmp_path):
     result = run_bench(tmp_path, PEAK_THEN_CREEP)
     assert result.returncode == 0, result.stdout + result.stderr
@@ -69,3 +73,16 @@ def test_still_rising_store_fails(tmp_path):
     result = run_bench(tmp_path, STILL_RISING)
     assert result.returncode != 0
     assert "had not peaked" in result.stdout
+
+
+def test_wrong_start_fails(tmp_path):
+    result = run_bench(tmp_path, WRONG_START)
+    assert result.returncode != 0
+    assert "did not start there" in result.stdout
+
+
+def test_run_that_cannot_run_fails(tmp_path):
+    # a second source on the store makes the matrix singular, so the transient never runs
+    result = run_bench(tmp_path, DIP_THEN_PEAK, extra="VS2 VSTORE 0 1.1\n")
+    assert result.returncode != 0
+    assert "did not run" in result.stdout
