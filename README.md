@@ -26,8 +26,8 @@ wave can power the macro without RF.
 
 ## Results
 
-Figures of the CI run of commit 73f8407 (`.ci/run` on a clean clone; later commits change only
-docs), one `signoff run` of each configuration. Every bench that holds the rectifier
+Figures of the CI run of commit 90a7d27 (`.ci/run` on a clean clone; later commits change only
+docs; the run of commit 73f8407 gave the same figures), one `signoff run` of each configuration. Every bench that holds the rectifier
 (harvest, leakage, clamp, clamp_charged, clamp_gap, clamp_knee, testmode, burst)
 runs its capacitance extraction from the drawn array; the other blocks are
 simulated from their schematics with junction areas. Worst value per corner; for trim, the range over
@@ -36,7 +36,8 @@ which CI prints. At ss_cold `harvest_m18` ran with power-good low, because its
 operating point converges there only by ngspice's transient fallback, which drops
 the bench's initial state. After 300 uA for 5 us with -18 dBm on, the store falls
 under power-good's threshold at every corner (0.870, 0.714 and 0.996 V at tt, ss_cold
-and ff_hot, `clamp_m18`'s log); the figures in the table hold for a start from 0 V,
+and ff_hot, `clamp_m18`'s log, schematic clamp, table of the extracted rectifier); the
+figures in the table hold for a start from 0 V,
 and a store that weak RF has held at the clamp's knee returns more slowly at ss_cold,
 69.0 us after the feed ends (hand run of the `clamp_m18` deck with the feed at 400 us,
 schematic clamp, table of the extracted rectifier; design notes). At ff_hot 0 dBm
@@ -89,38 +90,39 @@ its extraction in the macro's benches. The other blocks are not drawn yet.
 
 ## Run time
 
-The CI run of commit 73f8407 took 2,884 s on 8 cores (48.1 minutes), over the 30
-minutes that CI aims at; signoff reports 2,668 s for the macro's benches and 175 s
+The CI run of commit 90a7d27 took 2,925 s on 8 cores (48.8 minutes), over the 30
+minutes that CI aims at; signoff reports 2,704 s for the macro's benches and 183 s
 for the rectifier's. Most runs took up to 25 % longer than in the CI run of f6a2ea9
-(2,417 s in all), those of benches without the clamp too (`sequencer_cells` 467 s
-at tt, from 377 s); the cause was not looked into. `clamp_charged` now runs each
-start until the store has passed its peak (3,491 s of a core, from 2,482 s). Its longest run, `burst`
-at tt, took 1,578 s of one core, within the bench's own 40-minute limit. The seconds
-of each sign-off run, one ngspice thread each, as `.ci/run` prints them
-(`scripts/bench_times.py`, from the run folders' times):
+(2,417 s in all), those of benches without the clamp too (`sequencer_cells` at tt
+took 377 s there and 467 s in the run of 73f8407); the cause was not looked into.
+`clamp_charged` now runs each start until the store has passed its peak (3,581 s
+of a core, from 2,482 s). Its longest run, `burst` at tt, took 1,670 s of one core,
+within the bench's own 40-minute limit. The seconds of each sign-off run, one
+ngspice thread each, as `.ci/run` prints them (`scripts/bench_times.py`, from the
+run folders' times):
 
 | configuration | bench | runs | seconds a run (corner or sample) | sum, s |
 |---|---|---|---|---|
-| sucrect | clamp_charged | 3 | ff_hot 1385, ss_cold 1014, tt 1091 | 3491 |
-| sucrect | testmode | 3 | ff_hot 612, ss_cold 702, tt 697 | 2012 |
-| sucrect | harvest_m15 | 3 | ff_hot 661, ss_cold 654, tt 668 | 1982 |
-| sucrect | harvest_m18 | 3 | ff_hot 644, ss_cold 663, tt 634 | 1942 |
-| sucrect | test_switch | 3 | ff_hot 610, ss_cold 719, tt 576 | 1906 |
-| sucrect | trim | 48 | 17 to 68 each | 1720 |
-| sucrect | burst | 1 | tt 1578 | 1578 |
-| sucrect | clamp_gap | 3 | ff_hot 431, ss_cold 499, tt 502 | 1431 |
-| sucrect | sequencer_cells | 3 | ff_hot 473, ss_cold 484, tt 467 | 1423 |
-| sucrect | clamp | 3 | ff_hot 411, ss_cold 409, tt 391 | 1211 |
-| sucrect | clamp_knee | 3 | ff_hot 231, ss_cold 233, tt 249 | 714 |
-| sucrect | clamp_loop | 3 | ff_hot 160, ss_cold 136, tt 270 | 566 |
-| rectifier | rectifier_m15 | 3 | ff_hot 158, ss_cold 174, tt 155 | 486 |
-| sucrect | clamp_m18 | 3 | ff_hot 105, ss_cold 102, tt 94 | 301 |
-| sucrect | startup | 3 | ff_hot 91, ss_cold 70, tt 82 | 244 |
-| sucrect | store_ramp | 3 | ff_hot 10, ss_cold 10, tt 12 | 32 |
+| sucrect | clamp_charged | 3 | ff_hot 1437, ss_cold 1045, tt 1099 | 3581 |
+| sucrect | testmode | 3 | ff_hot 640, ss_cold 690, tt 669 | 1999 |
+| sucrect | trim | 48 | 17 to 79 each | 1930 |
+| sucrect | harvest_m15 | 3 | ff_hot 650, ss_cold 648, tt 632 | 1930 |
+| sucrect | harvest_m18 | 3 | ff_hot 655, ss_cold 628, tt 630 | 1914 |
+| sucrect | test_switch | 3 | ff_hot 561, ss_cold 621, tt 612 | 1794 |
+| sucrect | burst | 1 | tt 1670 | 1670 |
+| sucrect | sequencer_cells | 3 | ff_hot 505, ss_cold 493, tt 470 | 1468 |
+| sucrect | clamp_gap | 3 | ff_hot 402, ss_cold 481, tt 472 | 1355 |
+| sucrect | clamp | 3 | ff_hot 431, ss_cold 456, tt 449 | 1336 |
+| sucrect | clamp_knee | 3 | ff_hot 218, ss_cold 232, tt 226 | 676 |
+| sucrect | clamp_loop | 3 | ff_hot 204, ss_cold 148, tt 307 | 658 |
+| rectifier | rectifier_m15 | 3 | ff_hot 178, ss_cold 178, tt 182 | 538 |
+| sucrect | clamp_m18 | 3 | ff_hot 100, ss_cold 105, tt 116 | 321 |
+| sucrect | startup | 3 | ff_hot 64, ss_cold 90, tt 91 | 244 |
+| sucrect | store_ramp | 3 | ff_hot 8, ss_cold 11, tt 10 | 29 |
 | sucrect | leakage | 1 | ff_hot 21 | 21 |
-| sucrect | quiescent | 1 | tt 7 | 7 |
+| sucrect | quiescent | 1 | tt 6 | 6 |
 | sucrect | load_switch | 3 | ff_hot 1, ss_cold 1, tt 1 | 3 |
-| all | | 96 | | 21069 |
+| all | | 96 | | 21473 |
 
 ## Set-up
 
